@@ -1,0 +1,49 @@
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
+CELLS := nmos_mirror_1to4 pmos_mirror_1to2
+CONFIGS := primitives
+BENCH ?= nmos_mirror
+CONFIG ?= primitives
+
+.PHONY: all netlist gds signoff test sim pending
+
+all: signoff
+
+# schematics to build/xschem
+netlist: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
+	scripts/netlist.sh $< build/xschem
+
+# layouts to build/gds
+gds: build/gds/.built
+
+build/gds/.built: $(wildcard src/andrailkit/layout/*.py) scripts/build_layout.py
+	klayout -zz -r scripts/build_layout.py -rd out=build/gds
+	touch $@
+
+# signoff exits non-zero on FAIL and ERROR; OPEN passes only through signoff/pending
+signoff: netlist gds
+	@mkdir -p build
+	for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml -v | tee build/$$config.signoff.txt; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) all
+	$(MAKE) pending
+
+sim: netlist
+	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner tt --schematic
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending

@@ -1,0 +1,19 @@
+* nmos_mirror_1to4: ratio error at 1 uA in, output held at the diode voltage
+* hand-written bench deck; signoff supplies models, temperature and the cell
+.param vdd=1.2
+Vdd vdd 0 {vdd}
+* 1 uA from the supply into the diode
+Iin vdd in 1u
+* the output follows the diode's voltage; Vout_meter reads the output current
+Ehold hold 0 in 0 1
+Vout_meter hold out 0
+Xdut in out 0 nmos_mirror_1to4
+.control
+op
+let ratio = i(Vout_meter) / 1e-6
+let ratio_error_pct = (ratio / 4 - 1) * 100
+let v_diode = v(in)
+print ratio_error_pct
+print v_diode
+.endc
+.end

@@ -1,0 +1,182 @@
+from dataclasses import dataclass
+
+from .primitive import Box, Canvas, Dummy, Port, Primitive, cell_bbox
+from .tech import DEVICES, RULES, on_grid, snap
+
+DUMMY = "D"
+
+# strap geometry, um
+STRIP = 0.22              # metal1 over a diffusion strip
+PAD = 0.31                # metal1 pad over a gate contact, meets M1.d
+HEAD = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
+TRACK = 0.26              # metal2 tracks and metal3 jumpers
+LEVEL = 0.50              # pitch of gate levels and of tracks
+GATE_CONTACT_GAP = 0.25   # activ edge to gate contact, above Cnt.e
+TRACK_GAP = 0.80          # activ edge to the first source/drain track
+JUMPER_GAP = 0.40         # activ edge to the first metal3 jumper
+MIN_TRACK = 0.60          # metal2 track length, meets Mn.d
+
+
+@dataclass(frozen=True)
+class Terminals:
+    gate: str
+    drain: str
+    source: str
+
+
+def contact_count(width):
+    pitch = RULES["Cnt.a"] + RULES["Cnt.b"]
+    return int((width - 2 * RULES["Cnt.c"] + RULES["Cnt.b"]) / pitch + 1e-9)
+
+
+def check_row(device, w, l, pattern, devices, dummy_net):
+    if device not in DEVICES:
+        raise ValueError(f"device: unknown device {device!r}, expected one of {sorted(DEVICES)}")
+    if not on_grid(w) or not on_grid(l):
+        raise ValueError(f"w, l: {w} and {l} um must lie on the {0.005} um grid")
+    if l < RULES["Gat.a"]:
+        raise ValueError(f"l: {l} um is below Gat.a ({RULES['Gat.a']} um)")
+    least_w = snap(RULES["Cnt.a"] + 2 * RULES["Cnt.c"])
+    if w < least_w - 1e-9:
+        raise ValueError(f"w: {w} um holds no contact column (Cnt.a + 2 Cnt.c = {least_w} um)")
+    if not pattern:
+        raise ValueError("pattern: zero fingers")
+    if pattern[0] != DUMMY or pattern[-1] != DUMMY:
+        raise ValueError(f"pattern: {pattern!r} must begin and end with a dummy {DUMMY!r}")
+    if not pattern.strip(DUMMY):
+        raise ValueError(f"pattern: {pattern!r} has zero device fingers")
+    if DUMMY in devices:
+        raise ValueError(f"devices: {DUMMY!r} is reserved for dummies")
+    unknown = sorted(set(pattern) - set(devices) - {DUMMY})
+    if unknown:
+        raise ValueError(f"pattern: letters {unknown} name no device")
+    unused = sorted(set(devices) - set(pattern))
+    if unused:
+        raise ValueError(f"pattern: devices {unused} have no finger")
+    if not dummy_net:
+        raise ValueError("dummy_net: empty net name")
+
+
+def strip_nets(pattern, devices, dummy_net):
+    """Net of every diffusion strip; strip i lies left of finger i."""
+    nets = [None] * (len(pattern) + 1)
+    for index, letter in enumerate(pattern):
+        left = nets[index]
+        if letter == DUMMY:
+            if left not in (None, dummy_net):
+                raise ValueError(f"pattern: dummy at finger {index} would short {left} to {dummy_net}")
+            nets[index] = nets[index + 1] = dummy_net
+            continue
+        terminals = devices[letter]
+        if left is None or left == terminals.source:
+            nets[index], nets[index + 1] = terminals.source, terminals.drain
+        elif left == terminals.drain:
+            nets[index + 1] = terminals.source
+        else:
+            raise ValueError(f"pattern: finger {index} ({letter}) cannot share a strip with {left}; "
+                             f"runs of one device must meet on its source")
+    return nets
+
+
+def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
+    """One row of unit fingers on shared diffusion, assigned by pattern."""
+    check_row(device, w, l, pattern, devices, dummy_net)
+    nets = strip_nets(pattern, devices, dummy_net)
+
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    inner = RULES["Cnt.a"] + 2 * RULES["Cnt.f"]
+    end = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+    pitch = snap(l + inner)
+    count = len(pattern)
+    width = snap(2 * end + count * l + (count - 1) * inner)
+
+    def gate_left(index):
+        return snap(end + index * pitch)
+
+    def strip_x(index):
+        return snap(gate_left(index) - RULES["Cnt.f"] - RULES["Cnt.a"] / 2)
+
+    # diffusion, implant and well
+    activ = canvas.box("Activ", 0, 0, width, w)
+    if DEVICES[device]["type"] == "p":
+        # gates reach the diffusion's edge, so pSD.i sets the enclosure across the row
+        canvas.box("pSD", -RULES["pSD.c"], -RULES["pSD.i"], width + RULES["pSD.c"], w + RULES["pSD.i"])
+
+    # levels of gate nets above, tracks of strip nets below
+    gate_nets = []
+    for letter in pattern:
+        if letter != DUMMY and devices[letter].gate not in gate_nets:
+            gate_nets.append(devices[letter].gate)
+    track_nets = []
+    for net in nets:
+        if net not in track_nets:
+            track_nets.append(net)
+    gate_y = {net: snap(w + GATE_CONTACT_GAP + RULES["Cnt.a"] / 2 + k * LEVEL)
+              for k, net in enumerate(gate_nets)}
+    track_y = {net: snap(-TRACK_GAP - k * LEVEL) for k, net in enumerate(track_nets)}
+
+    # gates
+    contacts = contact_count(w)
+    contact_pitch = RULES["Cnt.a"] + RULES["Cnt.b"]
+    dummies = []
+    gate_vias = {net: [] for net in gate_nets}
+    for index, letter in enumerate(pattern):
+        left = gate_left(index)
+        center = left + l / 2
+        if letter == DUMMY:
+            y = -GATE_CONTACT_GAP - RULES["Cnt.a"] / 2
+            poly = canvas.box("GatPoly", left, y - HEAD / 2, left + l, w + RULES["Gat.c"])
+            canvas.box("GatPoly", center - max(l, HEAD) / 2, y - HEAD / 2, center + max(l, HEAD) / 2, y + HEAD / 2)
+            canvas.square("Cont", center, y, RULES["Cnt.a"])
+            canvas.box("Metal1", strip_x(index) - STRIP / 2, y - PAD / 2, strip_x(index + 1) + STRIP / 2, y + PAD / 2)
+            dummies.append(Dummy(index, Box(poly.left, 0, poly.right, w)))
+            continue
+        net = devices[letter].gate
+        y = gate_y[net]
+        canvas.box("GatPoly", left, -RULES["Gat.c"], left + l, y + HEAD / 2)
+        canvas.box("GatPoly", center - max(l, HEAD) / 2, y - HEAD / 2, center + max(l, HEAD) / 2, y + HEAD / 2)
+        canvas.square("Cont", center, y, RULES["Cnt.a"])
+        canvas.square("Metal1", center, y, PAD)
+        canvas.square("Via1", center, y, RULES["V1.a"])
+        gate_vias[net].append(center)
+
+    # diffusion strips
+    strip_vias = {net: [] for net in track_nets}
+    for index, net in enumerate(nets):
+        x = strip_x(index)
+        first = (w - (contacts - 1) * contact_pitch) / 2
+        for k in range(contacts):
+            canvas.square("Cont", x, first + k * contact_pitch, RULES["Cnt.a"])
+        y = track_y[net]
+        canvas.box("Metal1", x - STRIP / 2, y - RULES["V1.a"] / 2 - RULES["V1.c1"], x + STRIP / 2, w)
+        canvas.square("Via1", x, y, RULES["V1.a"])
+        strip_vias[net].append(x)
+
+    # metal2 tracks, metal3 jumpers where a net is both gate and strip
+    jumpers = [net for net in gate_nets if net in track_nets]
+    jumper_x = {net: snap(-JUMPER_GAP - k * LEVEL) for k, net in enumerate(jumpers)}
+    ports = []
+    for net, y, xs in ([(n, gate_y[n], gate_vias[n]) for n in gate_nets]
+                       + [(n, track_y[n], strip_vias[n]) for n in track_nets]):
+        xs = list(xs)
+        if net in jumper_x:
+            xs.append(jumper_x[net])
+            canvas.square("Via2", jumper_x[net], y, RULES["Vn.a"])
+        reach = RULES["V1.a"] / 2 + RULES["Mn.c1"]
+        left, right = min(xs) - reach, max(xs) + reach
+        if right - left < MIN_TRACK:
+            middle = (left + right) / 2
+            left, right = middle - MIN_TRACK / 2, middle + MIN_TRACK / 2
+        track = canvas.box("Metal2", left, y - TRACK / 2, right, y + TRACK / 2)
+        ports.append(Port(net, "Metal2", track))
+    for net, x in jumper_x.items():
+        low, high = sorted((gate_y[net], track_y[net]))
+        reach = RULES["Vn.a"] / 2 + RULES["Vn.c1"]
+        canvas.box("Metal3", x - TRACK / 2, low - reach, x + TRACK / 2, high + reach)
+
+    if DEVICES[device]["type"] == "p":
+        well = activ.grown(RULES["NW.c"])
+        canvas.box("NWell", well.left, well.bottom, well.right, well.top)
+
+    return Primitive(cell=cell, bbox=cell_bbox(cell), ports=ports, dummies=dummies, fingers=pattern)

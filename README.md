@@ -1,0 +1,92 @@
+# AndRailKit
+
+AndRailKit is a library of analog layout primitives for the IHP SG13G2 open PDK, written in Python on
+klayout.db, and a supply-rejection enhancer in the LSFVF style built from it. The enhancer gives each
+analog block of a sensor front end a quiet supply taken from a noisy 1.2 V rail that it shares with
+digital logic.
+
+The library now holds the finger row, the ratioed current mirror and the guard rings (step 1 of the
+plan). The enhancer itself, its sizing code and its benches are not built yet; signoff/pending lists
+every part of the specification that is still open.
+
+## Set-up and main job
+
+On a fresh Debian machine with the ihp-sg13g2 kit under `$PDK_ROOT` and the `signoff` command on PATH:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install klayout numpy pytest && build/venv/bin/pip install --no-build-isolation --no-deps -e . && make
+```
+
+`make` netlists every schematic with xschem into build/xschem/, builds every layout with
+`klayout -zz -r` into build/gds/, and runs `signoff run` on every configuration in signoff/.
+
+## Tests
+
+```
+make test
+```
+
+This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
+`bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
+build/venv) and then calls `make test`. A whole CI run on a clean clone with an empty HOME took
+(not yet timed).
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, the specification's rows and the planted faults |
+| KLayout | layout build (`klayout -zz -r` with `KLAYOUT_PATH` set to the kit's KLayout folder) |
+| xschem | schematics and their netlists |
+| ngspice, Magic, Netgen | run by signoff |
+| Python 3.11, klayout, numpy, pytest | the package and its tests |
+
+`signoff` is the machine's tested sign-off command and has no package, so CI stops when it is
+missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN passes CI only
+because every failing item stands in signoff/pending.
+
+Every recipe exports `PDK=ihp-sg13g2`, because the machine's default kit is another one.
+
+## Primitives
+
+| Primitive | Function | Returns |
+|---|---|---|
+| finger row | `andrailkit.layout.finger_row` | unit fingers of one device type on shared diffusion, assigned by a pattern such as "DAABBAAD" |
+| mirror | `andrailkit.layout.mirror` | a 1:N mirror on one finger row, diode fingers in the middle, a dummy at each end |
+| guard ring | `andrailkit.layout.guard_ring` | a closed p+ substrate ring or n-well ring around any box |
+
+Each returns a `Primitive`: the cell, its bounding box in um, its ports (net, layer, box), the rings
+and the dummies it drew. Bad parameters raise `ValueError` naming the parameter before anything is
+drawn. The rule values the primitives draw to are in `andrailkit.layout.tech` under the kit's rule
+names.
+
+Gate contacts sit above the row, one level per gate net on Metal2; source and drain strips run down
+to one Metal2 track per net below the row. A net that is both a gate and a strip net (a diode) is
+joined by a Metal3 jumper beside the row. Dummy gates are contacted below the diffusion and tied to
+the strips on either side, which carry the dummy net.
+
+The n-well ring's N+ diffusion is Activ outside pSD, as the kit's ntap1 PCell draws it. nSD (7/0) is
+not drawn, because the kit's LVS deck excludes MOS devices that lie under drawn nSD.
+
+## Sample cells
+
+| Cell | Device | Unit W / L (um) | Pattern | Ring | Size (um) | Ports |
+|---|---|---|---|---|---|---|
+| nmos_mirror_1to4 | sg13_lv_nmos | 1.0 / 2.0 | DBBBBAABBBBD | p+ to VSS | 31.465 x 5.49 | IN, OUT, VSS |
+| pmos_mirror_1to2 | sg13_lv_pmos | 2.0 / 0.5 | DBBAABBD | n-well to VDD | 10.675 x 6.91 | IN, OUT, VDD |
+
+A is the diode, B the output. The schematics in xschem/ are drawn apart from the layout. Ports are
+labelled on Metal2 in the top cell.
+
+## Sign-off of the primitives
+
+signoff/primitives.toml runs drc, lvs and pex on both sample cells, a ratio-error bench on each
+mirror at the three corners of the locked limits file, and the four planted faults of this step.
+
+| Row | Limit | Worst value | Corner |
+|---|---|---|---|
+| nmos_ratio_error | -1 % to 1 % | -0.0013 % | ff_hot |
+| pmos_ratio_error | -1 % to 1 % | -0.00075 % | ff_hot |
+
+The bench drives 1 uA into the diode and holds the output at the diode's voltage. Mismatch is not
+simulated in these rows.
