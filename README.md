@@ -14,10 +14,11 @@ every part of the specification that is still open.
 On a fresh Debian machine with the ihp-sg13g2 kit under `$PDK_ROOT` and the `signoff` command on PATH:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install klayout numpy pytest && build/venv/bin/pip install --no-build-isolation --no-deps -e . && make
+python3 -m venv build/venv && build/venv/bin/pip install klayout numpy pytest && make
 ```
 
-`make` netlists every schematic with xschem into build/xschem/, builds every layout with
+The package runs from src/ (pytest and the layout scripts put it on the path), so it needs no
+install step. `make` netlists every schematic with xschem into build/xschem/, builds every layout with
 `klayout -zz -r` into build/gds/, and runs `signoff run` on every configuration in signoff/.
 
 ## Tests
