@@ -29,8 +29,9 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run on a clean clone with an empty HOME took
-(not yet timed).
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit d83f95c,
+with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
+fetching the Python packages into a new build/venv) took 43 s.
 
 ## Tools
 
@@ -76,13 +77,16 @@ not drawn, because the kit's LVS deck excludes MOS devices that lie under drawn 
 | nmos_mirror_1to4 | sg13_lv_nmos | 1.0 / 2.0 | DBBBBAABBBBD | p+ to VSS | 31.465 x 5.49 | IN, OUT, VSS |
 | pmos_mirror_1to2 | sg13_lv_pmos | 2.0 / 0.5 | DBBAABBD | n-well to VDD | 10.675 x 6.91 | IN, OUT, VDD |
 
-A is the diode, B the output. The schematics in xschem/ are drawn apart from the layout. Ports are
+A is the diode, B the output. The sizes are the bounding boxes written by `make gds` at commit
+d83f95c. The schematics in xschem/ are drawn apart from the layout. Ports are
 labelled on Metal2 in the top cell.
 
 ## Sign-off of the primitives
 
 signoff/primitives.toml runs drc, lvs and pex on both sample cells, a ratio-error bench on each
 mirror at the three corners of the locked limits file, and the four planted faults of this step.
+The table below is from `make all` at commit d83f95c, which ended in SIGNOFF PASS with the four
+faults caught.
 
 | Row | Limit | Worst value | Corner |
 |---|---|---|---|
