@@ -11,8 +11,9 @@ CELLS := nmos_mirror_1to4 pmos_mirror_1to2
 CONFIGS := primitives
 BENCH ?= nmos_mirror
 CONFIG ?= primitives
+JOBS ?= 4
 
-.PHONY: all netlist gds signoff test sim pending
+.PHONY: all netlist gds signoff test sim pending sizing sizing-check
 
 all: signoff
 
@@ -43,6 +44,14 @@ test:
 
 sim: netlist
 	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner tt --schematic
+
+# first sizes of the enhancer: rewrites runs/sizing.md and xschem/psr_enhancer_sizes.spice
+sizing:
+	PYTHONPATH=src $(PYTHON) -m andrailkit.sizing --jobs $(JOBS)
+
+# the committed device table against every budget at every corner; writes nothing
+sizing-check:
+	PYTHONPATH=src $(PYTHON) -m andrailkit.sizing --check --jobs $(JOBS)
 
 pending:
 	@echo "signoff/pending:"

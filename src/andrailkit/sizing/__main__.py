@@ -1,0 +1,146 @@
+"""python -m andrailkit.sizing: choose the first sizes and write runs/sizing.md and the device table.
+
+    python -m andrailkit.sizing [--jobs N]          choose sizes, write the report and the table
+    python -m andrailkit.sizing --check [--jobs N]  judge the committed table at every corner
+    python -m andrailkit.sizing --bench             under signoff: dropout_mv at $SIGNOFF_CORNER
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import analysis
+from .design import table
+from .kit import Corner, SizingError, check_kit, locked_corners
+from .report import render
+from .tables import SIZES_FILE, read_sizes, same_sizes, write_sizes
+
+ROOT = Path(__file__).resolve().parents[3]
+REPORT = ROOT / "runs" / "sizing.md"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """A SPICE value such as 50u or 1.5meg."""
+    text = text.strip().lower()
+    for suffix in sorted(SUFFIX, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[: -len(suffix)]) * SUFFIX[suffix]
+    return float(text)
+
+
+def _commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "src"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git checkout"
+    return head + (" with uncommitted changes under src/" if dirty else "")
+
+
+def bench_corner(environ):
+    missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
+                               "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_ILOAD")
+               if not environ.get(key)]
+    if missing:
+        raise SizingError(f"--bench runs under signoff; {', '.join(missing)} not set")
+    try:
+        temp, vdd = float(environ["SIGNOFF_TEMP"]), spice_number(environ["SIGNOFF_VDD"])
+        load = spice_number(environ["SIGNOFF_ILOAD"])
+    except ValueError as error:
+        raise SizingError(f"--bench: a corner or load value cannot be read: {error}") from None
+    if not load > 0:
+        raise SizingError(f"--bench: SIGNOFF_ILOAD = {environ['SIGNOFF_ILOAD']} is no load")
+    corner = Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], temp, vdd)
+    header_file = Path(environ["SIGNOFF_HEADER"])
+    if not header_file.is_file():
+        raise SizingError(f"--bench: SIGNOFF_HEADER {header_file} is missing")
+    header = f".include {header_file.resolve()}\n"
+    netlist = environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        if not Path(netlist).is_file():
+            raise SizingError(f"--bench: SIGNOFF_NETLIST {netlist} is missing")
+        header += f".include {Path(netlist).resolve()}\n"
+    return corner, header, load
+
+
+def bench(sizes, environ):
+    corner, header, load = bench_corner(environ)
+    devices = read_sizes(sizes)
+    bias, _ = analysis.bias_current(devices, corner, header)
+    if not bias > 0:
+        raise SizingError(f"{corner.name}: equation 9 gives no bias current ({bias:.3g} A)")
+    figures = analysis.clamp(devices, corner, bias, load, header)
+    print(f"dropout_mv = {figures['dropout'] * 1e3:.4f}")
+    print(f"vsd7_mv = {figures['vsd7'] * 1e3:.4f}")
+    print(f"ibias_ua = {bias * 1e6:.4f}")
+
+
+def fault(results, devices):
+    cold = [r for r in results if r.corner.startswith("ss") and r.temp == min(x.temp for x in results)]
+    if not cold:
+        raise SizingError("no ss corner at the lowest temperature for the fault width")
+    worst = max(cold, key=lambda r: r.values["width_limit"])
+    least = worst.values["width_limit"]
+    finger = table(devices)["M8"].w
+    return {"least": least, "corner": worst.corner, "fingers": int(least / 2 // finger)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m andrailkit.sizing", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--bench", action="store_true", help="print dropout_mv under signoff")
+    parser.add_argument("--check", action="store_true",
+                        help="judge the committed device table; write nothing")
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--sizes", type=Path, default=SIZES_FILE)
+    parser.add_argument("--report", type=Path, default=REPORT)
+    args = parser.parse_args(argv)
+    try:
+        check_kit()
+        if args.bench:
+            bench(args.sizes, os.environ)
+            return 0
+        corners = locked_corners()
+        start = time.monotonic()
+        if args.check:
+            devices = read_sizes(args.sizes)
+            results = analysis.evaluate(devices, corners, jobs=args.jobs)
+        else:
+            devices, results, lengths = analysis.choose(corners, jobs=args.jobs)
+        budget_list = analysis.budgets(results, devices)
+        elapsed = time.monotonic() - start
+        failed = [budget.name for budget in budget_list if not budget.met()]
+        for budget in budget_list:
+            worst = budget.worst()
+            print(f"{budget.name}: worst {worst.value / budget.scale:.4g} {budget.unit} at "
+                  f"{worst.corner}, limit {budget.limit / budget.scale:.4g} "
+                  f"({'met' if budget.met() else 'NOT MET'})")
+        if args.check:
+            print(f"{len(corners)} corners in {elapsed:.0f} s with {args.jobs} jobs")
+            return 1 if failed else 0
+        provenance = [f"Command: `python -m andrailkit.sizing --jobs {args.jobs}` at commit "
+                      f"{_commit()}, {len(corners)} corners in {elapsed:.0f} s."]
+        fault_width = fault(results, devices)
+        args.report.parent.mkdir(parents=True, exist_ok=True)
+        args.report.write_text(render(devices, results, budget_list, fault_width, provenance,
+                                             lengths))
+        write_sizes(devices, args.sizes, provenance, fault_width["fingers"])
+        changed = same_sizes(devices, read_sizes(args.sizes))
+        if changed:
+            raise SizingError(f"the written table reads back different sizes for {changed}")
+        print(f"wrote {args.report} and {args.sizes}")
+        if failed:
+            print(f"not met: {', '.join(failed)}", file=sys.stderr)
+        return 0
+    except (SizingError, ValueError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+from dataclasses import dataclass, replace
+
+LV_N, LV_P, HV_P = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"
+MOS = (LV_N, LV_P, HV_P, "sg13_hv_nmos")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float              # um per finger, or of the plate or body
+    l: float              # um
+    ng: int = 1
+    group: str = ""
+    role: str = ""
+
+    @property
+    def width(self):
+        return self.w * self.ng
+
+    @property
+    def aspect(self):
+        return self.width / self.l
+
+
+@dataclass(frozen=True)
+class Currents:
+    """Branch currents as multiples of the bias current I_B, and the load."""
+    clamp: float = 1.0          # M5 and M6, sunk by M13 and M14
+    control: float = 1.0        # M7, sunk by M11 and M12
+    shifter: float = 2.0        # M10 into M9
+    load_max: float = 500e-6
+
+
+# first sizes; w is per finger
+DEVICES = (
+    # CTAT bias
+    Device("M1", HV_P, 2.0, 0.5, 1, "CTAT bias", "replica of M5, diode with M4"),
+    Device("M2", HV_P, 10.0, 0.5, 4, "CTAT bias", "replica of M7, source on M3's drain"),
+    Device("M3", LV_P, 0.5, 4.0, 1, "CTAT bias", "triode device that sets I_B"),
+    Device("M4", HV_P, 10.0, 0.5, 4, "CTAT bias", "composite partner of M1, replica of M6"),
+    Device("M15", LV_N, 2.0, 4.0, 1, "CTAT bias", "sink of the M1 branch"),
+    Device("M16", LV_N, 2.0, 1.0, 1, "CTAT bias", "cascode of M15"),
+    Device("M17", LV_N, 2.0, 4.0, 1, "CTAT bias", "sink of the M2 branch"),
+    Device("M18", LV_N, 2.0, 1.0, 1, "CTAT bias", "cascode of M17"),
+    Device("M19", LV_N, 0.15, 8.0, 1, "CTAT bias", "small current out of M3's well"),
+    # bias start-up
+    Device("M20", LV_N, 0.5, 1.0, 1, "bias start-up", "pulls the bias net while C1 charges"),
+    Device("M21", LV_P, 0.5, 1.0, 1, "bias start-up", "charges C1 once the bias runs"),
+    # output clamp
+    Device("M5", HV_P, 6.0, 0.5, 1, "output clamp", "diode with M6, sets VC1 = VDD - VSG5"),
+    Device("M6", HV_P, 10.0, 0.5, 4, "output clamp", "composite partner of M5"),
+    Device("M7", HV_P, 10.0, 0.5, 4, "output clamp", "gate on the filter node, source at VOUT, own well at VOUT"),
+    # level shifter
+    Device("M9", LV_P, 10.0, 0.5, 2, "level shifter", "source follower to M8's gate, own well at its source"),
+    Device("M10", HV_P, 6.0, 0.5, 2, "level shifter", "current source of M9, mirrors M5"),
+    # current sinks
+    Device("M11", LV_N, 2.0, 4.0, 1, "current sinks", "sink of M7"),
+    Device("M12", LV_N, 4.0, 1.0, 1, "current sinks", "cascode of M11"),
+    Device("M13", LV_N, 2.0, 4.0, 1, "current sinks", "sink of M5 and M6"),
+    Device("M14", LV_N, 4.0, 1.0, 1, "current sinks", "cascode of M13"),
+    # pass device
+    Device("M8", LV_P, 5.0, 0.2, 40, "pass device", "carries the load"),
+    # low-pass filter
+    *(Device(f"MR{index}", LV_P, 0.15, 4.0, 1, "low-pass filter",
+             "pseudo-resistor unit, gate on its end towards VC1, in the string's n-well on VC1") for index in range(1, 6)),
+    Device("MC", "cap_cmim", 37.0, 37.0, 1, "low-pass filter", "filter capacitor on VC2"),
+    # filter start-up
+    Device("M22", LV_P, 0.15, 4.0, 1, "filter start-up", "charges C2 at power-up"),
+    *(Device(f"M{index}", LV_P, 1.0, 0.13, 1, "filter start-up", "inverter PMOS")
+      for index in (23, 25, 27)),
+    *(Device(f"M{index}", LV_N, 0.5, 0.13, 1, "filter start-up", "inverter NMOS")
+      for index in (24, 26, 28)),
+    *(Device(f"M{index}", HV_P, 0.3, 0.45, 1, "filter start-up",
+             "switch across one pseudo-resistor unit, thick oxide, in the string's n-well on VC1") for index in range(29, 34)),
+    Device("C2", "cap_cmim", 26.0, 26.0, 1, "filter start-up", "pulse capacitor"),
+    Device("C1", "cap_cmim", 8.0, 8.0, 1, "bias start-up", "start-up capacitor"),
+    # compensation
+    Device("RM", "rppd", 0.5, 10.0, 1, "compensation", "Miller resistor"),
+    Device("CM", "cap_cmim", 26.0, 26.0, 1, "compensation", "Miller capacitor"),
+    Device("CC", "cap_cmim", 41.0, 41.0, 1, "compensation", "cascode compensation capacitor"),
+)
+
+CURRENTS = Currents()
+
+# the bias current aimed at when M3 is sized, and the dropout aimed at when M5 is sized
+BIAS_TARGET = 0.5e-6
+DROPOUT_TARGET = 0.095
+
+
+def table(devices=DEVICES):
+    return {device.name: device for device in devices}
+
+
+def with_size(devices, name, **changes):
+    """The device table with one device resized."""
+    found = False
+    result = []
+    for device in devices:
+        if device.name == name:
+            device, found = replace(device, **changes), True
+        result.append(device)
+    if not found:
+        raise ValueError(f"device {name!r} is not in the table")
+    return tuple(result)
+
+
+def composite_aspect(top, bottom):
+    """W/L of two stacked devices with one gate, in weak inversion."""
+    return top.aspect * bottom.aspect / (top.aspect + bottom.aspect)

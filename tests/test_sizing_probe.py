@@ -1,0 +1,154 @@
+"""The probes' figures against a second simulation or a hand calculation, at one point each."""
+import math
+
+import pytest
+
+from andrailkit.sizing import analysis, kit, probe
+from andrailkit.sizing.design import table
+from andrailkit.sizing.ngspice import figures, run_deck
+from andrailkit.sizing.tables import read_sizes
+
+TT = kit.Corner("tt", "tt", 27.0)
+
+
+@pytest.fixture(autouse=True)
+def runs_in_tmp(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+def operating_point(device, w, l, vgs, vds, corner=TT):
+    """gm, gds and ids that the PSP model itself reports at one bias point."""
+    sign = kit.check_device(device)
+    body = (f"Vd d 0 {sign * vds:.6g}\nVg g 0 {sign * vgs:.6g}\n"
+            f"XM1 d g 0 0 {device} w={w:.6g}u l={l:.6g}u ng=1\n")
+    inner = f"@n.xm1.n{device}"
+    control = (f"op\nlet gm = {inner}[gm]\nlet gds = {inner}[gds]\nlet ids = abs({inner}[ids])\n"
+               "print gm gds ids\n")
+    deck = f"* op\n{kit.model_header(corner)}{body}.control\nset num_threads=1\n{control}.endc\n.end\n"
+    output, _ = run_deck(deck, f"op-{device}")
+    return figures(output, ["gm", "gds", "ids"], "op")
+
+
+@pytest.mark.parametrize("device, w, l, current", [("sg13_lv_pmos", 2.0, 0.5, 0.5e-6),
+                                                    ("sg13_lv_nmos", 2.0, 4.0, 0.5e-6),
+                                                    ("sg13_hv_pmos", 10.0, 0.5, 0.5e-6)])
+def test_n_and_lambda_against_the_models_own_gm_and_gds(device, w, l, current):
+    # n from the slope of ln Id against VG (probe) and from Id / (gm VT) of the model's op point;
+    # lambda from the slope of the drain sweep (probe) and from gds / Id of the op point
+    found = probe.params(device, w, l, TT, current, 0.6)
+    op = operating_point(device, w, l, found.vgs, 0.6)
+    assert op["ids"] == pytest.approx(current, rel=0.01)
+    assert found.n == pytest.approx(op["ids"] / (op["gm"] * found.vt), rel=0.02)
+    assert found.lam == pytest.approx(op["gds"] / op["ids"], rel=0.05)
+    assert 1.0 < found.n < 2.5
+
+
+def test_vdsat_in_weak_inversion_is_three_thermal_voltages():
+    # deep in weak inversion Id follows 1 - exp(-VDS/VT); 95 % of it is reached at VT ln 20.
+    # A PMOS serves: the lv NMOS's output conductance in weak inversion (lambda near 0.5 /V
+    # at L = 4 um) blurs the knee, and its probe gives 113 mV at 20 nA and 10 / 4 um.
+    found = probe.params("sg13_lv_pmos", 10.0, 4.0, TT, 20e-9, 0.6)
+    assert found.vdsat == pytest.approx(found.vt * math.log(20), rel=0.15)
+
+
+def test_cmim_against_hand_calculation():
+    # cap_typ: 1.5 fF/um2 x 37 x 37 um + 40 aF/um x 4 x 37 um = 2.0594 pF
+    assert probe.cmim_capacitance(37.0, 37.0, TT) == pytest.approx(2.0594e-12, rel=0.005)
+
+
+def test_string_and_filter_corner_against_an_ac_sweep():
+    # second simulation: the -3 dB frequency of the string driving a cap_cmim of 37 x 37 um
+    resistance = probe.string_resistance("sg13_lv_pmos", 0.15, 4.0, 5, TT, 0.7)
+    capacitance = probe.cmim_capacitance(37.0, 37.0, TT)
+    body = "Va n0 0 0.7 ac 1\n"
+    for unit in range(5):
+        body += f"XR{unit} n{unit} n{unit} n{unit + 1} n0 sg13_lv_pmos w=0.15u l=4u ng=1\n"
+    body += "XC1 n5 0 cap_cmim w=37e-6 l=37e-6\n"
+    control = "ac dec 50 1e-4 10\nmeas ac f3db when vm(n5)=0.70711 fall=1\n"
+    deck = (f"* rc\n{kit.model_header(TT)}{kit.passive_header(TT)}{body}"
+            f".control\nset num_threads=1\n{control}.endc\n.end\n")
+    output, _ = run_deck(deck, "rc")
+    swept = figures(output, ["f3db"], "rc")["f3db"]
+    assert swept == pytest.approx(1 / (2 * math.pi * resistance * capacitance), rel=0.05)
+
+
+def test_gate_current_and_leakage_scale_with_area_and_width():
+    small = probe.gate_current_per_um2("sg13_lv_pmos", 1.0, 1.0, TT, 0.0, 1.2, 1.2, 1.2)
+    large = probe.gate_current_per_um2("sg13_lv_pmos", 4.0, 2.0, TT, 0.0, 1.2, 1.2, 1.2)
+    assert large == pytest.approx(small, rel=0.15)
+    assert small > 0
+    # M8's leakage is its leakage per um of one 5 um finger times its width: check that against
+    # the current of four such fingers in one instance
+    per_um = probe.off_leakage_per_um("sg13_lv_pmos", 5.0, 0.2, TT, 0.15)
+    four = probe.drain_current("sg13_lv_pmos", 5.0, 0.2, TT, 0.0, 0.15, ng=4)
+    assert four == pytest.approx(per_um * 20.0, rel=0.02)
+
+
+def test_thick_oxide_gates_carry_no_current_in_the_kit_models():
+    # the filter offset budget rests on this; a model update that adds gate current fails here
+    assert probe.gate_current("sg13_hv_pmos", 10.0, 0.5, TT, 0.7, 1.1, 0.5, 1.1, ng=4) == 0.0
+    assert probe.gate_current("sg13_lv_pmos", 10.0, 0.5, TT, 0.7, 1.1, 0.5, 1.1, ng=4) > 1e-15
+
+
+def clamp_deck(devices, corner, bias, drain7):
+    """M5 and M6 as a diode-connected composite at I5, M7 at I7 with its gate on VC1."""
+    parts = table(devices)
+
+    def instance(name, drain, gate, source, bulk):
+        device = parts[name]
+        return (f"X{name} {drain} {gate} {source} {bulk} {device.model} "
+                f"w={device.width:.6g}u l={device.l:.6g}u ng={device.ng}\n")
+
+    body = (f"Vdd vdd 0 {corner.vdd}\n" + instance("M5", "mid", "vc1", "vdd", "vdd")
+            + instance("M6", "vc1", "vc1", "mid", "vdd") + f"I5 vc1 0 {bias}\n"
+            + instance("M7", "d7", "vc1", "out", "out") + f"I7 vdd out {bias}\n"
+            + f"Vd7 d7 0 {drain7:.6g}\n")
+    control = "op\nlet dropout = v(vdd) - v(out)\nlet vsd7 = v(out) - v(d7)\nprint dropout vsd7\n"
+    deck = f"* clamp\n{kit.model_header(corner)}{body}.control\nset num_threads=1\n{control}.endc\n.end\n"
+    output, _ = run_deck(deck, f"clamp-{drain7:.3f}")
+    return figures(output, ["dropout", "vsd7"], "clamp")
+
+
+def test_dropout_against_a_simulation_of_the_clamp():
+    # the dropout is VSG5 - VSG7 with VC2 = VC1; simulated with the committed sizes at tt
+    devices = read_sizes()
+    bias = 0.5e-6
+    found = analysis.clamp(devices, TT, bias, 500e-6)
+    drain7 = TT.vdd - found["vsg8"] - found["vsg9"]
+    simulated = clamp_deck(devices, TT, bias, drain7)
+    assert simulated["dropout"] == pytest.approx(found["dropout"], abs=0.005)
+    assert simulated["vsd7"] == pytest.approx(found["vsd7"], abs=0.005)
+
+    # the CLM term's sense: a larger VSD7 raises the dropout by n lambda VT per volt
+    lower = clamp_deck(devices, TT, bias, drain7 - 0.2)
+    slope = (lower["dropout"] - simulated["dropout"]) / (lower["vsd7"] - simulated["vsd7"])
+    expected = found["n_clamp"] * found["lam7"] * probe.thermal_voltage(TT.temp)
+    assert slope > 0
+    assert slope == pytest.approx(expected, rel=0.3)
+
+
+def test_bias_core_against_equation_8_with_its_own_voltages():
+    # I_B = VSD3 / R3 with R3 of equation 8: mu Cox S3 (VSG1 - |Vth3| - VSD3 / 2)
+    devices = read_sizes()
+    current, detail = analysis.bias_current(devices, TT)
+    m3 = table(devices)["M3"]
+    hand = detail["vsd3"] * detail["mu_cox3"] * m3.aspect * (
+        detail["vsg1"] - detail["vth3"] - 0.5 * detail["vsd3"])
+    assert current == pytest.approx(hand, rel=0.15)
+    assert detail["bias_eq8"] == pytest.approx(hand, rel=1e-9)
+    # equation 9 stands beside it, higher because it drops VSD3 / 2 from M3's overdrive
+    assert detail["bias_eq9"] > current
+
+
+def test_bias_core_with_no_stable_point_in_its_sweep_fails():
+    parts = table(read_sizes())
+    with pytest.raises(kit.SizingError, match="one stable point"):
+        probe.bias_loop(parts["M1"], parts["M4"], parts["M2"], parts["M3"], TT, low=2e-6,
+                        high=4e-6)
+
+
+def test_bias_core_refuses_an_nmos():
+    parts = table(read_sizes())
+    with pytest.raises(ValueError, match="must be a PMOS"):
+        probe.bias_loop(parts["M1"], parts["M4"], parts["M15"], parts["M3"], TT)

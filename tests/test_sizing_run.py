@@ -1,0 +1,140 @@
+"""The device table file, the command line and its bench mode."""
+import pytest
+
+from andrailkit.sizing import analysis, kit
+from andrailkit.sizing.__main__ import fault, main, spice_number
+from andrailkit.sizing.analysis import CornerFigures
+from andrailkit.sizing.design import DEVICES, table, with_size
+from andrailkit.sizing.kit import SizingError
+from andrailkit.sizing.tables import SIZES_FILE, fault_fingers, read_sizes, same_sizes, write_sizes
+
+
+@pytest.fixture(autouse=True)
+def runs_in_tmp(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+def test_the_table_reads_back_what_was_written(tmp_path):
+    devices = with_size(with_size(DEVICES, "M8", ng=71), "M5", w=6.23)
+    path = tmp_path / "sizes.spice"
+    write_sizes(devices, path, ["test"], fault_fingers=25)
+    assert same_sizes(devices, read_sizes(path)) == []
+    assert fault_fingers(path) == 25
+    assert table(read_sizes(path))["M8"].width == pytest.approx(355.0)
+
+
+def test_the_committed_table_holds_every_device():
+    assert [device.name for device in read_sizes(SIZES_FILE)] == [device.name for device in DEVICES]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".param m3_w=", ".param m3_x="), "cannot read"),
+    (lambda text: text.replace(".param m3_w=", "m3_w="), "not a .param line"),
+    (lambda text: text.replace("m3_l=4u", "m3_l=4"), "no unit u"),
+    (lambda text: text.replace(" m3_l=4u", ""), "M3 has no l"),
+    (lambda text: text + ".param m3_l=4u\n", "given twice"),
+    (lambda text: text + ".param m99_w=1u\n", "m99_w"),
+    (lambda text: text.replace("m8_ng=71", "m8_ng=0"), "whole number"),
+    (lambda text: text.replace("m3_w=0.36u", "m3_w=-0.36u"), "M3 has w"),
+])
+def test_a_garbled_table_fails(tmp_path, change, message):
+    path = tmp_path / "sizes.spice"
+    devices = with_size(with_size(DEVICES, "M8", ng=71), "M3", w=0.36)
+    write_sizes(devices, path, ["test"])
+    path.write_text(change(path.read_text()))
+    with pytest.raises(SizingError, match=message):
+        read_sizes(path)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        read_sizes(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("text, value", [("50u", 50e-6), ("1.2", 1.2), ("2meg", 2e6), ("5m", 5e-3)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+def result(corner, temp, least):
+    return CornerFigures(corner, temp, {"width_limit": least})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fault_width_is_half_the_greatest_least_width_of_the_cold_ss_corners(order):
+    cold = [result("ss_cold", -20.0, 253.4), result("ss_cold_b", -20.0, 240.0)]
+    if order:
+        cold.reverse()
+    results = [result("tt", 27.0, 62.0), result("ss_hot", 80.0, 300.0), *cold]
+    found = fault(results, with_size(DEVICES, "M8", ng=71))
+    assert found["corner"] == "ss_cold" and found["least"] == 253.4
+    assert found["fingers"] == 25    # 126.7 um in 5 um fingers, rounded down
+
+
+def test_fault_width_needs_a_cold_ss_corner():
+    with pytest.raises(SizingError, match="no ss corner"):
+        fault([result("tt", 27.0, 62.0), result("ss_hot", 80.0, 300.0),
+               result("ff_cold", -20.0, 40.0)], DEVICES)
+
+
+def bench_env(monkeypatch, tmp_path, **changes):
+    corner = kit.corner_named("tt")
+    header = tmp_path / "header.spice"
+    header.write_text(kit.model_header(corner) + kit.passive_header(corner) + ".param vdd=1.2\n")
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27",
+              "SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": str(header), "SIGNOFF_ILOAD": "50u"}
+    values.update(changes)
+    for key, value in values.items():
+        if value is None:
+            monkeypatch.delenv(key, raising=False)
+        else:
+            monkeypatch.setenv(key, value)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    return corner
+
+
+def test_bench_prints_the_dropout_of_the_committed_table(monkeypatch, tmp_path, capsys):
+    corner = bench_env(monkeypatch, tmp_path)
+    assert main(["--bench"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    devices = read_sizes()
+    bias, _ = analysis.bias_current(devices, corner)
+    expected = analysis.clamp(devices, corner, bias, 50e-6)["dropout"] * 1e3
+    assert float(printed["dropout_mv"]) == pytest.approx(expected, abs=0.01)
+    assert 50 < float(printed["dropout_mv"]) < 150
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_ILOAD": None}, "SIGNOFF_ILOAD not set"),
+    ({"SIGNOFF_ILOAD": "fifty"}, "cannot be read"),
+    ({"SIGNOFF_ILOAD": "0"}, "no load"),
+    ({"SIGNOFF_PROCESS": "xx"}, "process 'xx'"),
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "missing"),
+])
+def test_bench_fails_on_a_bad_environment(monkeypatch, tmp_path, capsys, changes, message):
+    bench_env(monkeypatch, tmp_path, **changes)
+    assert main(["--bench"]) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert "dropout_mv" not in captured.out
+
+
+def test_bench_fails_when_the_header_breaks_ngspice(monkeypatch, tmp_path, capsys):
+    bench_env(monkeypatch, tmp_path)
+    (tmp_path / "header.spice").write_text(".lib /nonexistent/cornerMOSlv.lib mos_tt\n")
+    assert main(["--bench"]) == 1
+    assert "dropout_mv" not in capsys.readouterr().out
+
+
+def test_every_budget_is_met_with_the_committed_table(capsys):
+    assert main(["--check", "--jobs", "4"]) == 0, capsys.readouterr().out
+
+
+def test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold():
+    # undersized_pass_dropout in the sizing code: M8 at the fault's finger count
+    devices = with_size(read_sizes(), "M8", ng=fault_fingers())
+    ss_cold = kit.corner_named("ss_cold")
+    budgets = {b.name: b for b in analysis.budgets(analysis.evaluate(devices, [ss_cold]), devices)}
+    assert not budgets["M8 least width"].met()
+    assert budgets["M8 greatest width"].met()

@@ -6,8 +6,9 @@ analog block of a sensor front end a quiet supply taken from a noisy 1.2 V rail 
 digital logic.
 
 The library now holds the finger row, the ratioed current mirror and the guard rings (step 1 of the
-plan). The enhancer itself, its sizing code and its benches are not built yet; signoff/pending lists
-every part of the specification that is still open.
+plan), and the enhancer's sizing code with its first device table (step 2). The enhancer's
+schematic, layout and benches are not built yet; signoff/pending lists every part of the
+specification that is still open.
 
 ## Set-up and main job
 
@@ -95,3 +96,37 @@ faults caught.
 
 The bench drives 1 uA into the diode and holds the output at the diode's voltage. Mismatch is not
 simulated in these rows.
+
+## Sizing of the enhancer
+
+```
+make sizing          # python -m andrailkit.sizing: writes runs/sizing.md and xschem/psr_enhancer_sizes.spice
+make sizing-check    # the committed table against every budget at every corner; writes nothing
+```
+
+`andrailkit.sizing` takes device parameters from small ngspice probes of the kit's models (one
+thread and one run folder each, the kit's .spiceinit copied beside the deck): the subthreshold
+slope factor n, lambda at the drain voltage used, the threshold, the saturation knee, gate current
+per um2 and off-state leakage per um, for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and
+sg13_hv_pmos at any corner of the locked limits file. From them it computes the bias current of
+equations 9 and 10 of the reference paper (section 3.3.1), beside a simulation of the bias core
+that the sizes use, the dropout of equations 14 and 15 (section 3.3.2), and the plan's four budgets at all nine corners: the filter offset, the pass headroom,
+M8's width from both ends and the quiescent current by branch. It sizes M3 for a 0.5 uA bias and
+M5 for a 95 mV dropout at tt, L8 from a sweep of lengths and W8 between its two width bounds, and writes the device table
+that the schematics of step 3 take their values from (a generated file; do not edit it).
+
+runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head.
+In that run every budget is met at every corner with M8 at 440 um and L = 0.3 um, and the fault
+width of undersized_pass_dropout is 30 fingers of 5 um (half of the 303 um that carries 500 uA
+within the 150 mV dropout limit at ss_cold). `make test` runs the same
+evaluation on the committed table (tests/test_sizing_run.py).
+
+Two choices depart from the plan's wording and are recorded in doc/design_review.rst (row Z1):
+M7, the switches across the pseudo-resistor units and the replicas of M5 and M7 are
+sg13_hv_pmos, because the thin-oxide gate current of an lv M7 or lv switches, times the string's
+resistance, moves the filtered node by volts; and the pseudo-resistor units and their switches
+share one n-well on VC1, so that their junctions do not drive current through the string.
+
+Under signoff, `python -m andrailkit.sizing --bench` is the command of the bench named sizing
+(step 3): it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the corner and $SIGNOFF_ILOAD, and prints
+`dropout_mv = N` from the device table, or exits non-zero.
