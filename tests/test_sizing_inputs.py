@@ -111,6 +111,7 @@ def test_a_garbled_value_fails(text, message):
         figures(text + "\n", ["r"], "garbled")
 
 
+@pytest.mark.filterwarnings("ignore:loadtxt")
 @pytest.mark.parametrize("content, message", [("", "too few"), ("0 1\n1 2\n", "too few"),
                                               ("0 1\n1 x\n2 3\n", "cannot be read"),
                                               ("0 1\n1 nan\n2 3\n", "not finite")])

@@ -109,7 +109,8 @@ def render(devices, results, budget_list, fault, provenance, lengths=()):
              for key in ("offset_lv_m7", "offset_lv_switches", "offset_vdd_well")}
     lines += ["", "## What the filter offset rests on", "",
               "M7 and the switches M29 to M33 are sg13_hv_pmos: the kit's hv PSP parameters carry no "
-              "gate tunnelling (the 7 nm oxide), so the probes give 0 A from their gates. The "
+              "gate tunnelling (the 7 nm oxide), so the probes give no gate current beyond the "
+              "solver's residue of a few aA, which is what the offset column shows. The "
               "pseudo-resistor units and the switches share one n-well on VC1, so their junctions "
               "conduct only towards VC1, in parallel with the string. Each alternative, probed at "
               "every corner with the same string:", ""]

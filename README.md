@@ -30,9 +30,9 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit d83f95c,
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 5d2131c,
 with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
-fetching the Python packages into a new build/venv) took 43 s.
+fetching the Python packages into a new build/venv) took 61 s, of which the pytest suite took 31 s.
 
 ## Tools
 
