@@ -134,3 +134,9 @@ def test_a_corner_given_by_name_fails_in_every_probe():
         probe.rppd_resistance(0.5, 10.0, "tt")
     with pytest.raises(ValueError, match="not a Corner"):
         probe.string_resistance("sg13_lv_pmos", 0.15, 4.0, 5, "tt", 0.7)
+
+
+def test_an_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SizingError, match="PDK_ROOT is not set"):
+        kit.model_header(TT)

@@ -138,3 +138,10 @@ def test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold():
     budgets = {b.name: b for b in analysis.budgets(analysis.evaluate(devices, [ss_cold]), devices)}
     assert not budgets["M8 least width"].met()
     assert budgets["M8 greatest width"].met()
+
+
+def test_a_table_without_the_fault_width_fails(tmp_path):
+    path = tmp_path / "sizes.spice"
+    write_sizes(with_size(DEVICES, "M8", ng=71), path, ["test"])
+    with pytest.raises(SizingError, match="no m8fault_ng"):
+        fault_fingers(path)

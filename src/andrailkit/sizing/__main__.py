@@ -72,8 +72,6 @@ def bench(sizes, environ):
     corner, header, load = bench_corner(environ)
     devices = read_sizes(sizes)
     bias, _ = analysis.bias_current(devices, corner, header)
-    if not bias > 0:
-        raise SizingError(f"{corner.name}: equation 9 gives no bias current ({bias:.3g} A)")
     figures = analysis.clamp(devices, corner, bias, load, header)
     print(f"dropout_mv = {figures['dropout'] * 1e3:.4f}")
     print(f"vsd7_mv = {figures['vsd7'] * 1e3:.4f}")
@@ -81,7 +79,8 @@ def bench(sizes, environ):
 
 
 def fault(results, devices):
-    cold = [r for r in results if r.corner.startswith("ss") and r.temp == min(x.temp for x in results)]
+    coldest = min(result.temp for result in results)
+    cold = [r for r in results if r.corner.startswith("ss") and r.temp == coldest]
     if not cold:
         raise SizingError("no ss corner at the lowest temperature for the fault width")
     worst = max(cold, key=lambda r: r.values["width_limit"])

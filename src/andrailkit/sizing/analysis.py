@@ -1,6 +1,6 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import budgets as bud
 from . import probe
@@ -75,9 +75,6 @@ def clamp(devices, corner, bias, load, header=None):
 def at_corner(devices, corner, header=None):
     parts = table(devices)
     bias, bias_detail = bias_current(devices, corner, header)
-    if not bias > 0:
-        raise SizingError(f"{corner.name}: equation 9 gives no bias current ({bias:.3g} A); "
-                          "M3 is cut off")
     values = {"bias": bias, **bias_detail}
     i7, i10 = CURRENTS.control * bias, CURRENTS.shifter * bias
 
@@ -98,7 +95,6 @@ def at_corner(devices, corner, header=None):
     gate = corner.vdd - values["vsg9"] - vsink
     values.update(pass_bounds(m8, corner, gate, values["dropout"], i7, header))
     values["gate_available"] = gate
-    values["leak8"] = values["leak_per_um"] * m8.width
 
     # filter node. The string and its switches sit in one n-well on VC1, so their junctions
     # only conduct towards VC1, in parallel with the string, and move no DC. What drives a
@@ -164,8 +160,6 @@ def size_bias_and_clamp(devices, tt, header=None, rounds=3):
     for _ in range(rounds):
         parts = table(devices)
         bias, _ = bias_current(devices, tt, header)
-        if not bias > 0:
-            raise SizingError(f"tt: equation 9 gives no bias current ({bias:.3g} A)")
         m3 = parts["M3"]
         width3 = round(m3.width * BIAS_TARGET / bias, 2)
         devices = with_size(devices, "M3", w=width3 / m3.ng)
@@ -207,8 +201,7 @@ def pass_lengths(devices, corners, results, lengths=PASS_LENGTHS, header=None, j
     by_name = {result.corner: result for result in results}
 
     def bounds(length):
-        device = with_size(devices, "M8", l=length)
-        device = table(device)["M8"]
+        device = replace(m8, l=length)
         rows = [pass_bounds(device, corner, by_name[corner.name].values["gate_available"],
                             by_name[corner.name].values["dropout"],
                             CURRENTS.control * by_name[corner.name].values["bias"], header)

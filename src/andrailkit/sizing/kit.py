@@ -75,7 +75,9 @@ def corner_named(name, corners=None):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise SizingError("PDK_ROOT is not set; it names the folder that holds the kit")
+    return Path(os.environ["PDK_ROOT"])
 
 
 def check_kit():

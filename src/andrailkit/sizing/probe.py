@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .kit import Corner, SizingError, check_device, check_size, model_header
+from .kit import Corner, SizingError, check_device, check_size, model_header, passive_header
 from .ngspice import figures, run_deck
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -64,37 +64,35 @@ def _check(corner, device, w, l, ng, current=None, vds=None):
 
 
 def _header(corner, header):
-    if not isinstance(corner, Corner):
-        raise ValueError(f"corner {corner!r} is not a Corner of the locked file")
+    _check_corner(corner)
     return header if header is not None else model_header(corner)
+
+
+def _sweep(swept, device, w, l, corner, fixed, ng, vsb, header):
+    """|Id| against |V| of the swept terminal ("g" or "d") from 0 to 1.2 V, the other held."""
+    _check(corner, device, w, l, ng)
+    sign = check_device(device)
+    volts = {"d": "0", "g": "0"}
+    volts["g" if swept == "d" else "d"] = f"{sign * fixed:.6g}"
+    body = (f"Vd d 0 {volts['d']}\nVg g 0 {volts['g']}\nVb b 0 {-sign * vsb:.6g}\n"
+            + _instance(device, w, l, ng))
+    control = (f"dc V{swept} 0 {sign * SWEEP_TOP:g} {sign * STEP:g}\n"
+               f"let id = {-sign} * i(Vd)\nwrdata sweep.txt id\n")
+    name = f"v{swept}-{device}-{w:g}x{ng}-{l:g}-{corner.name}"
+    _, tables = run_deck(_deck(name, _header(corner, header), body, control), name, ["sweep.txt"])
+    data = tables["sweep.txt"]
+    return np.abs(data[:, 0]), data[:, 1], name
 
 
 def gate_sweep(device, w, l, corner, vds, ng=1, vsb=0.0, header=None):
     """|Id| against |VGS| from 0 to 1.2 V at a fixed |VDS|."""
     _check(corner, device, w, l, ng, vds=vds)
-    sign = check_device(device)
-    body = (f"Vd d 0 {sign * vds:.6g}\nVg g 0 0\nVb b 0 {-sign * vsb:.6g}\n"
-            + _instance(device, w, l, ng))
-    control = (f"dc Vg 0 {sign * SWEEP_TOP:g} {sign * STEP:g}\n"
-               f"let id = {-sign} * i(Vd)\nwrdata sweep.txt id\n")
-    name = f"vg-{device}-{w:g}x{ng}-{l:g}-{corner.name}"
-    _, tables = run_deck(_deck(name, _header(corner, header), body, control), name, ["sweep.txt"])
-    data = tables["sweep.txt"]
-    return np.abs(data[:, 0]), data[:, 1], name
+    return _sweep("g", device, w, l, corner, vds, ng, vsb, header)
 
 
 def drain_sweep(device, w, l, corner, vgs, ng=1, vsb=0.0, header=None):
     """|Id| against |VDS| from 0 to 1.2 V at a fixed |VGS|."""
-    _check(corner, device, w, l, ng)
-    sign = check_device(device)
-    body = (f"Vd d 0 0\nVg g 0 {sign * vgs:.6g}\nVb b 0 {-sign * vsb:.6g}\n"
-            + _instance(device, w, l, ng))
-    control = (f"dc Vd 0 {sign * SWEEP_TOP:g} {sign * STEP:g}\n"
-               f"let id = {-sign} * i(Vd)\nwrdata sweep.txt id\n")
-    name = f"vd-{device}-{w:g}x{ng}-{l:g}-{corner.name}"
-    _, tables = run_deck(_deck(name, _header(corner, header), body, control), name, ["sweep.txt"])
-    data = tables["sweep.txt"]
-    return np.abs(data[:, 0]), data[:, 1], name
+    return _sweep("d", device, w, l, corner, vgs, ng, vsb, header)
 
 
 def _at_current(voltage, current, target, what, run):
@@ -232,7 +230,6 @@ def rppd_resistance(w, l, corner, header=None):
 def _cap_header(corner, header):
     if header is not None:
         return _header(corner, header)
-    from .kit import passive_header
     return _header(corner, None) + passive_header(corner)
 
 
@@ -262,7 +259,6 @@ def bias_loop(m1, m4, m2, m3, corner, drain2=0.4, low=20e-9, high=5e-6, step=5e-
     through it. Each device is an object with model, width (um, all fingers), l and ng.
     Returns the current and VSG1 and VSD3 there. The wells of M1, M4 and M3 are on VDD.
     """
-    _check_corner(corner)
     for device in (m1, m4, m2, m3):
         _check(corner, device.model, device.width / device.ng, device.l, device.ng)
         if check_device(device.model) != -1:

@@ -36,8 +36,8 @@ def write_sizes(devices, path, provenance, fault_fingers=None):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_sizes(path=SIZES_FILE, devices=DEVICES):
-    """The device table with the sizes of the file; every device must be there, once."""
+def _read_params(path):
+    """Every name_key = value of the .param lines, as {(name, key): value}."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"device table {path} is missing")
@@ -62,6 +62,13 @@ def read_sizes(path=SIZES_FILE, devices=DEVICES):
                 found[(name, key)] = float(value)
             except ValueError:
                 raise SizingError(f"{path}:{number}: {value!r} is not a number") from None
+    return found
+
+
+def read_sizes(path=SIZES_FILE, devices=DEVICES):
+    """The device table with the sizes of the file; every device must be there, once."""
+    path = Path(path)
+    found = _read_params(path)
     result = []
     for device in devices:
         key = device.name.lower()
@@ -85,11 +92,12 @@ def read_sizes(path=SIZES_FILE, devices=DEVICES):
 
 
 def fault_fingers(path=SIZES_FILE):
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\.param\s+m8fault_ng=(\d+)\s*$", line.strip())
-        if match:
-            return int(match.group(1))
-    raise SizingError(f"{path} holds no m8fault_ng")
+    fingers = _read_params(Path(path)).get(("m8fault", "ng"))
+    if fingers is None:
+        raise SizingError(f"{path} holds no m8fault_ng")
+    if int(fingers) != fingers or fingers < 1:
+        raise SizingError(f"{path}: m8fault_ng = {fingers:g} is not a whole number of at least 1")
+    return int(fingers)
 
 
 def device_rows(devices):
