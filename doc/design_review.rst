@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings on the design of the PSR enhancer and its primitive library. Each finding is given with the case that makes it fail, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 come from "Design review of the plan", and S1 comes from a second reading of "AndRailKit architecture". A case that breaks a binding row of the specification is rated high. Step numbers refer to section "Order of work" of "AndRailKit architecture". The project is at step 2 (the sizing code), so a finding whose test belongs to a later step is not covered yet. Figures quoted from runs/sizing.md come from the run of ``make sizing`` named at its head.
+This table holds the findings on the design of the PSR enhancer and its primitive library. Each finding is given with the case that makes it fail, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 come from "Design review of the plan", R10, R12 and R20 from the later sections of the same record, and S1 from a second reading of "AndRailKit architecture". A case that breaks a binding row of the specification is rated high. Step numbers refer to section "Order of work" of "AndRailKit architecture". The project is at step 3 (the switch conduction budget and the simulated mirror currents), so a finding whose test belongs to a later step is not covered yet. Figures quoted from runs/sizing.md come from the run of ``make sizing`` named at its head.
 
 .. list-table::
    :header-rows: 1
@@ -18,43 +18,43 @@ This table holds the findings on the design of the PSR enhancer and its primitiv
      - At tt and 27 C a 900 um2 thin-oxide MOS capacitor leaks 9 to 78 nA at 0.65 V, while one 0.32/1 pseudo-resistor unit passes 1.4 pA at -20 C and 160 pA at 80 C. The filtered node fell from 0.75 V to 0.14 V in an operating point. With a capacitor that does not leak, the gate current of M7 alone still lifts the node by 75 mV at 27 C and by more than 100 mV at -20 C.
      - high
      - MC is a cap_cmim and M7 has a small gate area. The sizing code budgets the gate current times the string resistance at -20 C against the dropout, while the string still gives the filter corner needed at 80 C.
-     - The filter offset and filter corner budgets of the sizing code, held at all nine corners by tests/test_sizing_run.py (test_every_budget_is_met_with_the_committed_table) and shown in runs/sizing.md; the string and corner are checked against an .ac sweep and the thick-oxide gate current against the models in tests/test_sizing_probe.py. The step went further than the plan: M7 and the switches M29 to M33 are sg13_hv_pmos, and the string and switches share one n-well on VC1 (row Z1). Not covered yet: the dc bench of step 3 with filter_offset_mv, and the goal dropout_hand_vs_op.
+     - The filter offset and filter corner budgets of the sizing code, held at all nine corners by tests/test_sizing_run.py (test_every_budget_is_met_with_the_committed_table) and shown in runs/sizing.md; the string and corner are checked against an .ac sweep and the thick-oxide gate current against the models in tests/test_sizing_probe.py. M7 is an sg13_hv_pmos, the precharge pair M29 and M30 is thick oxide, and the string and M30 share one n-well on VC1 (rows Z1 and R20). Not covered yet: the dc bench of step 6 with filter_offset_mv, and the goal dropout_hand_vs_op.
    * - R2
      - The headroom of the pass device and the level shifter had no budget, and a pass device at a quarter of its width would not trip the undersized pass faults.
      - At ss, -20 C and 500 uA, M8 needs 0.52 V and M9 needs 0.44 V. That leaves 0.23 V for a cascode sink that needs 0.38 V. At tt an M8 of a quarter width still regulates and answers the step faster, so neither the dropout row nor the undershoot row fails.
      - high
      - The sizing code computes the headroom at each corner. The faults use the width named by the sizing code, which is half of the least width that carries 500 uA within the dropout limit at ss and -20 C.
-     - The pass headroom budget at all nine corners (tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; runs/sizing.md, thinnest at ss_cold), and the fault width of 30 fingers (150 um, half of the 303 um that carries 500 uA within 150 mV at ss_cold) in xschem/psr_enhancer_sizes.spice, which test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold shows failing the width budget. Not covered yet: the faults undersized_pass_dropout and undersized_pass_step of step 4.
+     - The pass headroom budget at all nine corners (tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; runs/sizing.md, thinnest at ss_cold), and the fault width of 7 fingers (35 um, half of the 78 um that carries 500 uA within 150 mV at ss_cold) in xschem/psr_enhancer_sizes.spice, which test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold shows failing the width budget and test_the_fault_width_of_m8_cannot_carry_the_load_at_ss_cold shows leaving the loop without gate drive. Not covered yet: the faults undersized_pass_dropout (step 6) and undersized_pass_step (step 8).
    * - R3
      - The leakage of M8 at ff and 80 C can exceed the control current at no load.
      - An M8 of 1000 um at L = 0.13 um leaks 0.9 uA at VSG = 0 against a bias of about 0.2 uA. VOUT rises to VDD and the PSR at 0 uA reads close to 0 dB.
      - high
      - The width of M8 is bounded from below by the load at ss and -20 C and from above by the leakage at ff and 80 C. L8 may be longer than minimum (0.26 nA/um at 0.3 um). The quiescent current is summed branch by branch, each at its highest-current corner.
-     - The M8 least and greatest width budgets and the quiescent-current table by branch at all nine corners (tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; tests/test_sizing_budgets.py for each bound just inside and past, and in both orders). In runs/sizing.md L8 is 0.3 um, taken from a sweep of 0.2 to 0.35 um as the shortest length whose width window spans a factor of 1.5 (at 0.2 um the window was 345 to 359 um), and M8 is 440 um between 344 um (ss_cold) and 555 um (ff_hot). Not covered yet: the psr_1k and iq rows at 0 uA and ff_hot of step 3.
+     - The M8 least and greatest width budgets and the quiescent-current table by branch at all nine corners (tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; tests/test_sizing_budgets.py for each bound just inside and past, and in both orders). In runs/sizing.md L8 is 0.2 um, the shortest length of a sweep of 0.2 to 0.35 um whose width window spans a factor of 1.5, and M8 is 215 um between 98 um (ss_cold) and 466 um (ff_hot); the window widened when the headroom took the sinks' simulated knee (row Z9). Not covered yet: the iq row at 0 uA and ff_hot (step 6) and the psr_1k row there (step 7).
    * - R4
      - A self-biased source has a zero-current solution, and removing the bias start-up need not stop the block from starting.
      - C1 is open at DC, so an operating point may settle at zero current. A low-voltage beta multiplier without start-up devices reached full current within the 10 us ramp at each corner tried, so a fault that removes them may catch nothing. A load resistor for a load current of zero has no finite value.
      - high
      - Each .op is steered by a .nodeset on a bias net labelled in the top cell, and the dc bench prints ibias_ua, which a row of the project bounds from below. The start-up target is the steered operating point, and the startup run at zero load has no load resistor. The fault no_filter_startup removes the pulse device of the filter start-up. The fault no_bias_startup removes M20 and M21 and is aimed at the bias turn-on row of the project.
-     - Not covered yet. The dc bench and its ibias_ua row come with step 3, and the faults no_filter_startup and no_bias_startup with step 4. If the bias starts without M20 and M21, the miss is entered in the pending list.
+     - Not covered yet. The dc bench and its ibias_ua row come with step 6, and the faults no_filter_startup and no_bias_startup with step 8. If the bias starts without M20 and M21, the miss is entered in the pending list.
    * - R5
      - No row failed on an unstable loop.
      - At ff, 0 uA and 50 pF, gm8 is close to 30 uS and places the output pole near 95 kHz, five times lower than with the 10 pF load of the reference paper. The PSR from .ac still passes while the loop rings.
      - high
      - The locked binding row phase_margin holds loop.pm_deg at 45 degrees or more at 0, 50 and 500 uA and at each corner. The step bench prints ringing_mv after the load release.
-     - Not covered yet. The loop bench comes with step 3 and the step bench with step 4. The loop bench needs the probe of S1 to measure the control loop on the extracted cell.
+     - Not covered yet. The loop bench comes with step 7 and the step bench with step 8. The loop bench needs the probe of S1 to measure the control loop on the extracted cell.
    * - R6
      - The layout check compared the layout with the floorplan that drew it.
      - A floorplan edit from "DAABBAAD" to "AABBAA" drops the dummies together with the declaration that asked for them, and the check still passes.
      - medium
      - The check keeps a separate table of the device groups that must stand inside a ring, and a separate rule that each finger row and rppd string ends in dummies. It finds gates, rings and dummies in the built GDS.
-     - Not covered yet. The layout check, its tests on a ring with a gap, on a missing dummy and on a complete layout, and the faults guard_ring_gap and missing_dummy come with step 6.
+     - Not covered yet. The layout check, its tests on a ring with a gap, on a missing dummy and on a complete layout, and the faults guard_ring_gap and missing_dummy come with step 10.
    * - R7
      - The pending list could block each release, and it left out one item of the brief.
      - A stretch row that is not met, or the row of the next release, would stay on the list for good. The project's script for LU.b and wide-line spacing stood in neither the plan nor the list.
      - medium
      - A stretch row leaves the list once its bench measures it, and the next-release row was taken out. The item brief:check:own_rules was added, and the script is part of the plan (section "Block layout").
-     - The pending list, which holds brief:check:own_rules and no next-release row. The stretch rows leave it when their benches come in step 9, and the rule script comes with step 6.
+     - The pending list, which holds brief:check:own_rules and no next-release row. The stretch rows leave it when their benches measure them (steps 7, 8 and 13), and the rule script comes with step 10.
    * - R8
      - A layout fault can be caught for the wrong reason or not at all.
      - One finger drawn 3% wider in a device of four or more fingers moves the merged width by less than 1%, which LVS accepts. A fault that asks only for "drc" or "lvs" is met by any DRC or LVS error.
@@ -63,16 +63,34 @@ This table holds the findings on the design of the PSR enhancer and its primitiv
      - The four faults of step 1 in signoff/primitives.toml, each aimed at one lvs or drc item, and their planted runs in the table below. Faults of later steps are not covered yet.
    * - R9
      - Faults landed after their parts, and some steps were larger than one issue.
-     - The mirror and the rings come in step 1, but their faults came only in step 5. Steps 3 and 5 each held several issues of work.
+     - In the plan as first written, the mirror and the rings came in step 1 but their faults only in step 5, and steps 3 and 5 each held several issues of work.
      - low
      - The mirror, ring and LVS faults come with the first cells, and the steps were split into issues of about three hours.
      - The faults open_mirror_leg, guard_ring_cut_spacing, lvs_w_past_tolerance and lvs_swapped_ports are in signoff/primitives.toml with the sample cells, and the faults check of its run passed 4 of 4.
+   * - R10
+     - The filter start-up switches of the first table cannot charge MC, because an hv PMOS pulled to 0 V sees only VC1 as its VSG.
+     - M29 to M33 were sg13_hv_pmos of 0.3 / 0.45 um, one across each pseudo-resistor unit, gates at 0 V. VC1 is 0.45 V at ss_cold and 0.74 V at ff_hot. In the review five such switches held on for 50 us brought VC2 from 0 V to only 0.002 V at ss_cold and 0.28 V at tt, so the startup row would fail at six of nine corners and the fault no_filter_startup could not be caught. The sizing code's own deck with the same five switches and a 20 us pulse leaves VC2 518 mV below VC1 at sf_cold, 510 mV at ss_hot and 492 mV at tt.
+     - high
+     - One precharge pair from VC1 to VC2 replaces the five switches: M29, an sg13_hv_nmos of 0.45 / 0.45 um with its gate at VDD during the pulse, and M30, an sg13_hv_pmos of 1 / 0.45 um with its gate at 0 V, in the string's n-well on VC1. The NMOS conducts where VC1 is low (cold corners) and the PMOS where it is high (hot corners, fast PMOS). The switch conduction budget simulates the string, the pair and MC with VC1 driven by the M5 over M6 composite, MC empty at the start, and the pulse that the start-up of step 8 must deliver: gates at VDD and 0 V for at least 20 us after VDD has reached 1.2 V, then off within 1 ns. VC1 minus VC2 1 us after the pulse must stay within 2.5 mV at every corner. The worst is 0.118 mV at ff_hot, where VC2 ends above VC1 by the charge M30 injects.
+     - runs/sizing.md, section "Filter node"; tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table and test_the_first_five_pmos_switches_leave_vc2_near_ground_at_ss_cold; tests/test_sizing_probe.py, test_settling_of_the_precharge_against_on_conductance_over_mc (the tail against g / C within 30 %); tests/test_sizing_budgets.py and tests/test_sizing_run.py for the budget just past its limit in either sense and its worst corner in either order. Not covered yet: the pulse generator, the startup bench at every corner and the fault no_filter_startup (step 8).
+   * - R12
+     - M10 carries more than twice the bias current, because M5 works at a small VSD inside the M5 and M6 composite.
+     - In the review M5 sat at a VSD of 59 mV and M10 mirrored 2.38 I_B (1.81 uA at ss_cold) where the sizing code counted 2 I_B. The sizing code's own mirror deck gives M10 2.13 to 2.15 times the clamp current against an aspect ratio of 1.72, with M5 at 56 to 67 mV; with the clamp's own sink current M10 carries 2.15 uA at ss_cold, 2.8 I_B.
+     - medium
+     - Every mirror current is simulated. M10 is read from the composite at a VSD of VSG8 at 500 uA and at no load. The NMOS mirrors M11 and M12, M13 and M14, and M15 and M16 are self-cascodes read from M17 and M18 carrying I_B, at the drain voltage that the clamp leaves each (D7, VC1, the gate of M1), solved together with the clamp; M19, a single device with its gate on VBN, is read at VDD (row Z15). The quiescent-current table, the headroom and M8's leakage bound use them. The branch sum rose from 4.61 to 5.74 uA (ss_cold for every branch but M19, ff_cold for M19), still within the iq row's 10 uA.
+     - runs/sizing.md, sections "Mirror currents" and "Quiescent current by branch"; tests/test_sizing_probe.py, test_m10_current_against_m5_at_the_two_drain_voltages (within 5 %, and above the nominal ratio by more than 10 %) and test_sink_mirror_against_the_ratio_of_composite_aspects (within 25 %); tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table. Not covered yet: the dc bench's operating point at ss_cold (step 6), and the bias core's own mirror inside its loop (step 4).
+   * - R20
+     - hv NMOS switches on the string break the offset budget at ss_cold through their junction leakage to VSS, and narrow ones charge MC too slowly.
+     - In the review an hv NMOS leaked about 0.047 fA per um of junction to VSS at ss_cold, where 0.042 fA into VC2 uses the 5 mV budget; five switches of 1 um gave about 28 mV, and five of 0.18 um in series took about 53 us to charge MC. In the sizing code's sweep of M29 alone, 0.3 um leaves 2.70 mV on VC2 after the 20 us pulse at ss_cold (3.92 mV in all), and 1 um puts 4.58 mV of offset on VC2.
+     - high
+     - The fewest junctions sit on the string: of the pair, only M29's drain lies on VC2 outside the string's n-well. M29's width is taken from a sweep (0.3 to 1 um) where the worst filter offset over all corners, leakage offset plus the precharge residual, is least: 0.45 um, with 1.98 mV at ss_cold (1.91 mV from the junction, 0.064 mV residual). The residual is charged to the 5 mV offset budget and not to the 5 % start-up window, because it decays with the string's time constant. The string's n-well stays on VC1: M30 in a well of its own on VDD would add its junction current and give 15 mV at ss_hot.
+     - runs/sizing.md, sections "Width of M29" and "What the filter offset and the precharge rest on"; tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; tests/test_sizing_budgets.py, test_switch_width_takes_the_least_worst_offset_in_either_order and test_total_offset_adds_the_residual_of_either_sign.
    * - S1
      - The loop-gain probe cannot be inserted in the extracted three-port cell.
-     - The phase_margin row is judged on the extracted psr_enhancer, whose only ports are VDD, VOUT and VSS. The control loop runs from M7 through M9 and M8 and back to the source of M7 inside the cell, so at step 7 there is no wire to break. A probe at VOUT measures the output impedance against the load and not the control loop, and it can report a good margin for a poor loop.
+     - The phase_margin row is judged on the extracted psr_enhancer, whose only ports are VDD, VOUT and VSS. The control loop runs from M7 through M9 and M8 and back to the source of M7 inside the cell, so at step 11 there is no wire to break. A probe at VOUT measures the output impedance against the load and not the control loop, and it can report a good margin for a poor loop.
      - high
-     - Not built yet. With the loop bench of step 3, the gate net of M8 is labelled in the top cell, an AC current is injected into VOUT, and the return ratio of M8 is derived from the gate voltage and the gm of M8. The method is checked once against a broken loop on the schematic.
-     - Not covered yet (loop bench, step 3).
+     - Not built yet. With the loop bench of step 7, the gate net of M8 is labelled in the top cell, an AC current is injected into VOUT, and the return ratio of M8 is derived from the gate voltage and the gm of M8. The method is checked once against a broken loop on the schematic.
+     - Not covered yet (loop bench, step 7).
 
 Planted faults
 --------------
@@ -174,19 +192,19 @@ These were found by the sizing code's probes, by its tests and by reading its fi
      - Fix
      - Covered by
    * - Z1
-     - With the plan's all-lv devices the filter offset budget fails at every corner. An lv M7 draws so much gate current that its offset against the string reaches 2.4e6 mV at ss_cold (the node would sit far from VC1), lv switches across the units give 2.2e4 mV at fs_cold, and hv switches in their own n-well on VDD give 9.6 mV at ss_hot from their junction leakage, against the project's 5 mV.
+     - With the plan's all-lv devices the filter offset budget fails at every corner. An lv M7 draws so much gate current that its offset against the string reaches 2.4e6 mV at ss_cold (the node would sit far from VC1), lv switches across the units give 2.2e4 mV at fs_cold, and hv switches in their own n-well on VDD give 9.6 mV at ss_hot from their junction leakage, against the project's 5 mV (these three figures are from runs/sizing.md as made at commit 167100f, with the five switches of step 2).
      - high
-     - M7 and the switches M29 to M33 are sg13_hv_pmos, whose 7 nm oxide the kit models with no gate current; the replicas M1, M2, M4, M5, M6 and M10 are hv as well, so that equations 9 and 14 compare like devices. The pseudo-resistor units and the switches share one n-well on VC1, so their junctions conduct only towards VC1, in parallel with the string. This departs from the plan's sentence that every transistor is lv.
-     - runs/sizing.md, section "What the filter offset rests on"; tests/test_sizing_probe.py, test_thick_oxide_gates_carry_no_current_in_the_kit_models
+     - M7 and the switches M29 to M33 are sg13_hv_pmos, whose 7 nm oxide the kit models with no gate current; the replicas M1, M2, M4, M5, M6 and M10 are hv as well, so that equations 9 and 14 compare like devices. The pseudo-resistor units and the switches share one n-well on VC1, so their junctions conduct only towards VC1, in parallel with the string. This departs from the plan's sentence that every transistor is lv. Since step 3 the five switches are replaced by the thick-oxide precharge pair M29 (sg13_hv_nmos, in the substrate) and M30 (sg13_hv_pmos, in the string's n-well on VC1), row R10; with lv devices in their place the offset is 1.97e4 mV at fs_cold, and with M30 in a well of its own on VDD 15 mV at ss_hot.
+     - runs/sizing.md, section "What the filter offset and the precharge rest on"; tests/test_sizing_probe.py, test_thick_oxide_gates_carry_no_current_in_the_kit_models
    * - Z2
      - The string's resistance spans about four decades, from 13 GOhm at ff_hot to 1.2e5 GOhm at ss_cold. At ss_cold a current of 0.04 fA into the filter node would use up the 5 mV offset budget, far below anything the kit models (cap_cmim dielectric and surface leakage are not modelled), so there the filter node is set by leakages that no probe sees, and it settles in minutes.
      - medium
-     - None in this step: the filter corner needs the resistance only at 80 C. The report prints the injection that would use up the budget at each corner. The dc and startup benches of step 3 see only modelled currents as well; a filter with less spread is a candidate for a later issue.
+     - None in this step: the filter corner needs the resistance only at 80 C. The report prints the injection that would use up the budget at each corner. The dc and startup benches of steps 6 and 8 see only modelled currents as well; a filter with less spread is a candidate for a later issue.
      - runs/sizing.md, column "injection for 5 mV"; not covered by a gate
    * - Z3
      - The lv NMOS sinks have a large output conductance in weak inversion: the drain sweep of a 10/4 um device at 20 nA gives lambda near 0.5 /V, and of M11 (2/4 um) at 0.5 uA 0.36 /V, so its saturation knee by the 95 % rule lies at 113 to 136 mV instead of 3 VT.
      - low
-     - The headroom budget uses the knee that the probe finds, so it counts the larger voltage. Step 3 checks the cascodes' output resistance in the operating point.
+     - The headroom budget uses the knee that the probe finds, so it counts the larger voltage. Since step 3 the knee is that of the whole self-cascode sink from its own drain sweep (row Z9): 111 to 138 mV, with lambda 0.10 to 0.13 /V at 0.6 V. What the sinks' output resistance does to the PSR at 1 kHz belongs to step 4.
      - tests/test_sizing_probe.py, test_vdsat_in_weak_inversion_is_three_thermal_voltages (on a PMOS, with the NMOS figures in its comment)
    * - Z4
      - A probe given a corner by name instead of a corner of the locked file crashed with an AttributeError that named no corner.
@@ -213,3 +231,53 @@ These were found by the sizing code's probes, by its tests and by reading its fi
      - high
      - M8's least width is taken at the clamp's own dropout at each corner with the gate voltage left to it; the fault width stays on the dropout limit, as finding R2 asks. L8 is swept (0.2 to 0.35 um) so that the leakage bound leaves room.
      - tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; tests/test_sizing_budgets.py, the pass_length tests
+
+Findings while adding the switch budget and the mirror currents (step 3)
+------------------------------------------------------------------------
+
+These were found by the sizing code's decks and tests at step 3. Figures are from runs/sizing.md unless a test is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z9
+     - The first headroom budget added the saturation voltages of M11 and M12 as if the cascode had a gate bias of its own, which no branch of the device table provides. With every NMOS mirror drawn as a self-cascode on one net VBN (the net on which the studies of the reference deck put the cascode of M7's drain), the sink's own knee is 111 to 138 mV, so the headroom at ss_cold rose from 16 mV to 79 mV and M8's least width fell from 344 um to 98 um. The sizing code then took L8 = 0.2 um and M8 = 215 um, and the fault width fell to 7 fingers (35 um).
+     - medium
+     - The sinks are self-cascodes with no extra bias branch, and the headroom uses the knee of the simulated mirror. The smaller M8 moves the loop's poles, which steps 4 and 5 size against the psr_1k and phase_margin rows.
+     - runs/sizing.md, column "sink knee mV"; tests/test_sizing_probe.py, test_knee_of_an_ideal_weak_inversion_curve and test_knee_refuses_a_curve_it_cannot_read
+   * - Z10
+     - Two runs of the same deck at once shared one folder, and one removed the other's files: ``make sizing`` stopped with a FileNotFoundError in the sweep of M29's width, where M7's gate-current deck is the same for every candidate.
+     - low
+     - Every ngspice run has a folder of its own (process and run number in its name), removed after a good run and kept after a failed one.
+     - tests/test_sizing_inputs.py, test_the_same_deck_twice_at_once_runs_in_two_folders
+   * - Z11
+     - With M8 at the fault width, VSG8 and VSG9 at 500 uA add up to more than VDD at ss_cold, and the evaluation stopped on a ValueError about M7's drain voltage that did not name the cause.
+     - low
+     - The clamp raises a SizingError that names VSG8 + VSG9 against VDD; the fault's width budget is judged against the bounds of the committed design.
+     - tests/test_sizing_run.py, test_the_fault_width_of_m8_cannot_carry_the_load_at_ss_cold and test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold
+   * - Z12
+     - At no load M10's VSD is VSG8, which at ff_hot is 65 mV and at sf_hot 96 mV, below M10's knee of 119 mV, so the level shifter carries 0.73 uA instead of 0.90 uA at ff_hot and M9's gate drive falls with it.
+     - medium
+     - None in this step: the currents are taken from the simulation as they are, and the quiescent-current table takes the higher of the two loads. The no-load gain and PSR at ff_hot belong to the PSR split of step 4 (R11).
+     - runs/sizing.md, section "Mirror currents"; not covered by a gate
+   * - Z13
+     - M29's gate drive at the end of the precharge is VDD minus VC1, which is VSG5 and so falls as the clamp current falls, while VDD itself does not enter. At ss_cold the residual is 0.064 mV with the simulated clamp current of 1.0 uA; with the current cut to 60 % it is 3.06 mV, beyond the 2.5 mV limit (runs/sizing.md, column "residual at 60 % clamp current").
+     - medium
+     - None in this step: the budget holds at every corner with the simulated currents. The bias core as drawn (step 4) must keep the clamp current at ss_cold well above 60 % of today's figure, or M29 is resized by the same sweep.
+     - runs/sizing.md, section "Filter node"; tests/test_sizing_run.py, test_the_precharge_keeps_its_limit_with_30_percent_less_clamp_current_at_ss_cold
+   * - Z14
+     - The precharge transient did not resolve its own residual at ngspice's default reltol of 1e-3: at ss_cold with the clamp current cut to 0.69987 uA it read 3.97 mV, and with 0.69986 uA 1.41 mV. At reltol 1e-4, 1e-5 and 1e-6 both currents read 1.40 to 1.41 mV.
+     - medium
+     - The precharge deck runs at reltol 1e-5 and 1e-6, and the run fails when the two residuals differ by more than 50 uV.
+     - tests/test_sizing_inputs.py, test_a_precharge_that_moves_with_the_tolerance_fails
+   * - Z15
+     - The quiescent-current table took M19's current from the ratio of aspects (28.5 nA at ss_cold). Simulated with its gate on VBN and its drain at VDD, M19 carries 51.3 nA at ss_cold and 103 nA at ff_cold. M19 is 0.15 um wide and 8 um long and works in weak inversion, where the kit's model gives it more current per square than the reference M17 over M18; the hand estimate from the ratio of aspects was 1.99 times too low at tt and 1.38 times at ss_cold at 1 uA of reference current.
+     - low
+     - M19's current is simulated like the other sinks and enters the table (branch sum 5.74 uA). The larger current also pulls M3's well harder, which the bias core as drawn must take (R13, step 4). The hand comparison stays in the suite as a listed miss; the deck is checked instead against M19 alone at the VBN the deck reports.
+     - runs/sizing.md, column "M19 nA"; tests/test_sizing_probe.py, test_single_device_sink_against_the_device_alone_at_vbn (within 1 %) and test_single_device_sink_against_the_ratio_of_aspects (expected to fail, listed in README, section "Tests")

@@ -14,6 +14,7 @@ def budget(sense, limit, *values, scale=1.0):
 # one case just inside and one just past each budget's limit, as analysis.budgets builds them
 LIMITS = [
     ("filter offset", "max", bud.FILTER_OFFSET_LIMIT),
+    ("switch conduction", "max", bud.SWITCH_RESIDUAL_LIMIT),
     ("filter corner", "max", bud.filter_corner_limit()),
     ("pass headroom", "min", bud.HEADROOM_MARGIN),
     ("M8 least width", "max", 355.0),
@@ -71,6 +72,37 @@ def test_filter_corner_limit_against_hand_calculation():
 def test_filter_corner_and_offset_against_hand_calculation():
     assert bud.filter_corner(1e10, 2e-12) == pytest.approx(1 / (2 * math.pi * 0.02), rel=1e-12)
     assert bud.filter_offset(2e-15, 1e12) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("residual", [1e-3, -1e-3])
+def test_total_offset_adds_the_residual_of_either_sign(residual):
+    # 2 fA through 1 TOhm is 2 mV, and 1 mV left by the precharge makes 3 mV
+    assert bud.filter_total_offset(2e-15, 1e12, residual) == pytest.approx(3e-3)
+
+
+def test_total_offset_refuses_a_residual_that_is_no_number():
+    with pytest.raises(ValueError, match="residual"):
+        bud.filter_total_offset(2e-15, 1e12, float("nan"))
+
+
+def switch_row(width, offset, residual=1e-4):
+    return {"w": width, "offset": offset, "offset_corner": "ss_cold", "residual": residual,
+            "residual_corner": "ss_cold"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_width_takes_the_least_worst_offset_in_either_order(order):
+    from andrailkit.sizing.analysis import switch_width
+    rows = [switch_row(0.3, 3.1e-3, residual=1e-3), switch_row(0.45, 2.9e-3),
+            switch_row(0.6, 3.0e-3)][::order]
+    assert switch_width(rows)["w"] == 0.45
+
+
+def test_switch_width_needs_a_candidate():
+    from andrailkit.sizing.analysis import switch_width
+    from andrailkit.sizing.kit import SizingError
+    with pytest.raises(SizingError, match="no candidate"):
+        switch_width([])
 
 
 @pytest.mark.parametrize("current, resistance", [(-1e-15, 1e12), (1e-15, 0.0), (1e-15, -1.0)])
@@ -148,3 +180,32 @@ def test_pass_length_needs_a_candidate():
     from andrailkit.sizing.kit import SizingError
     with pytest.raises(SizingError, match="no candidate"):
         pass_length([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_branch_currents_settle_only_when_every_one_is_close(order):
+    from andrailkit.sizing.analysis import MIRROR_SETTLED, Branches
+    base = Branches(1e-6, 1e-6, 2e-6)
+    inside = Branches(1e-6 * (1 + MIRROR_SETTLED / 2), 1e-6, 2e-6)
+    past = Branches(1e-6, 1e-6, 2e-6 * (1 + 2 * MIRROR_SETTLED))
+    pair = (base, inside)[::order]
+    assert pair[0].close_to(pair[1])
+    pair = (base, past)[::order]
+    assert not pair[0].close_to(pair[1])
+
+
+def test_mirror_currents_that_never_settle_fail(monkeypatch):
+    import numpy as np
+    from andrailkit.sizing import analysis
+    from andrailkit.sizing.kit import Corner, SizingError
+    volts = np.linspace(0.0, 1.2, 121)
+    calls = iter(range(100))
+    monkeypatch.setattr(analysis, "sink_curve",
+                        lambda *args, **kwargs: ((volts, 1e-6 * np.ones_like(volts), "flat"), 0.4))
+    monkeypatch.setattr(analysis, "clamp",
+                        lambda *args: {"vsg5": 0.6, "vsg8": 0.5, "vsg9": 0.4})
+    monkeypatch.setattr(analysis, "shifter_curve",
+                        lambda *args: ((volts, (1 + next(calls) % 2) * 1e-6 * np.ones_like(volts),
+                                        "swinging"), 0.06))
+    with pytest.raises(SizingError, match="did not settle"):
+        analysis.operating((), Corner("tt", "tt", 27.0), 1e-6, 500e-6)

@@ -1,4 +1,5 @@
 """Bad inputs of the sizing code fail with a clear message and never return a number."""
+import numpy as np
 import pytest
 
 from andrailkit.sizing import kit, probe
@@ -140,3 +141,89 @@ def test_an_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SizingError, match="PDK_ROOT is not set"):
         kit.model_header(TT)
+
+
+def precharge_parts():
+    from andrailkit.sizing.design import table
+    from andrailkit.sizing.tables import read_sizes
+    return table(read_sizes())
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"pulse": 0.0}, "must be positive"),
+    ({"current": -1e-6}, "must be positive"),
+    ({"switches": []}, "at least one switch"),
+    ({"switches": "far"}, "not between nets"),
+    ({"switches": "bulk"}, "not known"),
+    ({"count": 0}, "whole number"),
+])
+def test_a_bad_precharge_fails_before_ngspice(change, message):
+    parts = precharge_parts()
+    switch = (parts["M29"], "vc2", "vc1", "vss", "high")
+    arguments = {"switches": [switch], "pulse": 20e-6, "current": 1e-6, "count": 5}
+    if change.get("switches") == "far":
+        change = {"switches": [(parts["M29"], "vc3", "vc1", "vss", "high")]}
+    elif change.get("switches") == "bulk":
+        change = {"switches": [(parts["M29"], "vc2", "vc1", "vdd", "high")]}
+    arguments.update(change)
+    with pytest.raises(ValueError, match=message):
+        probe.precharge(parts["M5"], parts["M6"], parts["MR1"], arguments["count"], parts["MC"],
+                        arguments["switches"], arguments["current"], TT, arguments["pulse"])
+
+
+def test_a_mirror_of_the_wrong_device_type_fails():
+    parts = precharge_parts()
+    with pytest.raises(ValueError, match="must be an NMOS"):
+        probe.sink_mirror((parts["M17"], parts["M18"]), (parts["M5"], parts["M12"]), 1e-6, TT)
+    with pytest.raises(ValueError, match="must be a PMOS"):
+        probe.clamp_mirror(parts["M5"], parts["M6"], parts["M11"], 1e-6, TT)
+    with pytest.raises(ValueError, match="must be positive"):
+        probe.sink_mirror((parts["M17"], parts["M18"]), (parts["M11"], parts["M12"]), 0.0, TT)
+
+
+@pytest.mark.parametrize("output", [(), ("M11", "M12", "M19")])
+def test_a_sink_of_no_or_three_devices_fails(output):
+    parts = precharge_parts()
+    with pytest.raises(ValueError, match="one or two"):
+        probe.sink_mirror((parts["M17"], parts["M18"]), tuple(parts[name] for name in output),
+                          1e-6, TT)
+
+
+def test_a_mirror_sweep_that_ngspice_cannot_write_fails(monkeypatch):
+    parts = precharge_parts()
+    monkeypatch.setattr(probe, "_output_sweep",
+                        lambda *args, **kwargs: np.zeros((5, 4)))
+    with pytest.raises(SizingError, match="not 6"):
+        probe.clamp_mirror(parts["M5"], parts["M6"], parts["M10"], 1e-6, TT)
+    monkeypatch.setattr(probe, "_output_sweep",
+                        lambda *args, **kwargs: np.zeros((5, 2)))
+    with pytest.raises(SizingError, match="not 4"):
+        probe.sink_mirror((parts["M17"], parts["M18"]), (parts["M19"],), 1e-6, TT)
+
+
+def test_the_same_deck_twice_at_once_runs_in_two_folders():
+    from concurrent.futures import ThreadPoolExecutor
+    deck = "* twice\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet r = v(a) / abs(i(V1))\nprint r\n.endc\n.end\n"
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        outputs = list(pool.map(lambda _: run_deck(deck, "twice")[0], range(8)))
+    assert all(figures(output, ["r"], "twice")["r"] == pytest.approx(1e3) for output in outputs)
+
+
+@pytest.mark.parametrize("residuals, fails", [((1.0e-3, 1.04e-3), False), ((1.0e-3, 1.06e-3), True),
+                                              ((1.06e-3, 1.0e-3), True)])
+def test_a_precharge_that_moves_with_the_tolerance_fails(monkeypatch, residuals, fails):
+    parts = precharge_parts()
+    loose, tight = residuals
+
+    def run(deck, name, files=()):
+        value = loose if f"reltol={probe.PRECHARGE_RELTOL[0]:g}" in deck else tight
+        return f"residual = {value}\nvc1 = 0.45\n", {}
+
+    monkeypatch.setattr(probe, "run_deck", run)
+    call = lambda: probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
+                                   [(parts["M29"], "vc2", "vc1", "vss", "high")], 1e-6, TT, 20e-6)
+    if fails:
+        with pytest.raises(SizingError, match="moved by"):
+            call()
+    else:
+        assert call()["residual"] == pytest.approx(tight)

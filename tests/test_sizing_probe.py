@@ -1,6 +1,7 @@
 """The probes' figures against a second simulation or a hand calculation, at one point each."""
 import math
 
+import numpy as np
 import pytest
 
 from andrailkit.sizing import analysis, kit, probe
@@ -114,7 +115,7 @@ def test_dropout_against_a_simulation_of_the_clamp():
     # the dropout is VSG5 - VSG7 with VC2 = VC1; simulated with the committed sizes at tt
     devices = read_sizes()
     bias = 0.5e-6
-    found = analysis.clamp(devices, TT, bias, 500e-6)
+    found = analysis.clamp(devices, TT, analysis.Branches.nominal(bias), 500e-6)
     drain7 = TT.vdd - found["vsg8"] - found["vsg9"]
     simulated = clamp_deck(devices, TT, bias, drain7)
     assert simulated["dropout"] == pytest.approx(found["dropout"], abs=0.005)
@@ -152,3 +153,100 @@ def test_bias_core_refuses_an_nmos():
     parts = table(read_sizes())
     with pytest.raises(ValueError, match="must be a PMOS"):
         probe.bias_loop(parts["M1"], parts["M4"], parts["M15"], parts["M3"], TT)
+
+
+def test_settling_of_the_precharge_against_on_conductance_over_mc():
+    # the tail of the precharge decays as exp(-t g / C), with g the switch's conductance at
+    # VC2 close to VC1 and C the capacitance of MC; a narrow M29 alone keeps the tail slow
+    parts = table(read_sizes())
+    ss_cold = kit.corner_named("ss_cold")
+    narrow = analysis.replace(parts["M29"], w=0.3, ng=1)
+    switch = [(narrow, "vc2", "vc1", "vss", "high")]
+    early, late = (probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"], switch,
+                                   1e-6, ss_cold, pulse) for pulse in (8e-6, 16e-6))
+    assert late["residual"] > 1e-3
+    vc1 = late["vc1"]
+    conductance = probe.drain_current(narrow.model, narrow.w, narrow.l, ss_cold, ss_cold.vdd - vc1,
+                                      0.005, vsb=vc1) / 0.005
+    capacitance = probe.cmim_capacitance(parts["MC"].w, parts["MC"].l, ss_cold)
+    rate = math.log(early["residual"] / late["residual"]) / 8e-6
+    assert rate == pytest.approx(conductance / capacitance, rel=0.3)
+
+
+def test_m10_current_against_m5_at_the_two_drain_voltages():
+    # M10 and M5 share VSG, so I10 = I5 (W10 / W5) Id(VSD10) / Id(VSD5), with Id of M5's own
+    # geometry at that VSG; the nominal ratio W10 / W5 alone is about 18 % short at ss_cold
+    parts = table(read_sizes())
+    ss_cold = kit.corner_named("ss_cold")
+    m5, m10 = parts["M5"], parts["M10"]
+    vsd, amps, run, inside = probe.clamp_mirror(m5, parts["M6"], m10, 1e-6, ss_cold)
+    current = float(np.interp(0.5, vsd, amps))
+    vsg = ss_cold.vdd - inside["vc1"]
+    at = [probe.drain_current(m5.model, m5.w, m5.l, ss_cold, vsg, drop, ng=m5.ng)
+          for drop in (0.5, inside["vsd5"])]
+    hand = 1e-6 * m10.width / m5.width * at[0] / at[1]
+    assert current == pytest.approx(hand, rel=0.05)
+    assert current > 1.1e-6 * m10.width / m5.width
+    assert 0.03 < inside["vsd5"] < 0.1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_sink_mirror_against_the_ratio_of_composite_aspects(corner):
+    # in weak inversion a self-cascode carries current in proportion to Sb St / (Sb + St)
+    parts = table(read_sizes())
+    volts, amps, run, vbn = probe.sink_mirror((parts["M17"], parts["M18"]), (parts["M11"], parts["M12"]),
+                                         1e-6, kit.corner_named(corner))
+    ratio = (analysis.composite_aspect(parts["M11"], parts["M12"])
+             / analysis.composite_aspect(parts["M17"], parts["M18"]))
+    assert float(np.interp(0.6, volts, amps)) == pytest.approx(1e-6 * ratio, rel=0.25)
+
+
+# Listed miss (README, "Known misses"): M19 is 0.15 um wide and 8 um long, and at the bias
+# current its gate sits in weak inversion, where the kit's model gives such a device more current
+# per square than M17 and M18; the sink read 1.99 times the ratio of aspects at tt and 1.38 times
+# at ss_cold when this case was written. The single-device deck itself is checked in the next test.
+@pytest.mark.xfail(reason="listed miss: M19's current per square is not that of the reference",
+                   strict=False)
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_single_device_sink_against_the_ratio_of_aspects(corner):
+    # M19 alone against the M17 over M18 composite, as in the test above, read at VDD
+    parts = table(read_sizes())
+    spec = kit.corner_named(corner)
+    volts, amps, run, vbn = probe.sink_mirror((parts["M17"], parts["M18"]), (parts["M19"],), 1e-6,
+                                              spec)
+    ratio = parts["M19"].aspect / analysis.composite_aspect(parts["M17"], parts["M18"])
+    assert float(np.interp(spec.vdd, volts, amps)) == pytest.approx(1e-6 * ratio, rel=0.25)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_single_device_sink_against_the_device_alone_at_vbn(corner):
+    # second simulation: M19 with its gate at the VBN that the mirror deck reports and its
+    # drain at VDD carries what the mirror deck reads at VDD
+    parts = table(read_sizes())
+    spec = kit.corner_named(corner)
+    m19 = parts["M19"]
+    volts, amps, run, vbn = probe.sink_mirror((parts["M17"], parts["M18"]), (m19,), 1e-6, spec)
+    alone = probe.drain_current(m19.model, m19.w, m19.l, spec, vbn, spec.vdd, ng=m19.ng)
+    assert 0.2 < vbn < 0.6
+    assert float(np.interp(spec.vdd, volts, amps)) == pytest.approx(alone, rel=0.01)
+
+
+def test_knee_of_an_ideal_weak_inversion_curve():
+    # Id ~ 1 - exp(-VDS / VT) reaches 95 % at VT ln 20
+    volts = np.arange(0.0, 1.2005, 0.001)
+    amps = 1e-6 * (1 - np.exp(-volts / 0.025))
+    current, lam, knee = probe.knee(volts, amps, 0.6, "ideal")
+    assert knee == pytest.approx(0.025 * math.log(20), abs=0.0015)
+    assert lam == pytest.approx(0.0, abs=1e-6)
+    assert current == pytest.approx(1e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("amps, point, message", [
+    (lambda v: 1e-6 * (1 - np.exp(-v / 0.025)), 1.5, "outside the sweep"),
+    (lambda v: 1e-6 * np.ones_like(v), 0.6, "no triode region"),
+    (lambda v: 1e-6 * (0.5 - v), 0.6, "not positive"),
+])
+def test_knee_refuses_a_curve_it_cannot_read(amps, point, message):
+    volts = np.arange(0.0, 1.2005, 0.001)
+    with pytest.raises(kit.SizingError, match=message):
+        probe.knee(volts, amps(volts), point, "garbled")

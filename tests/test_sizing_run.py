@@ -1,10 +1,11 @@
 """The device table file, the command line and its bench mode."""
 import pytest
 
-from andrailkit.sizing import analysis, kit
+from andrailkit.sizing import analysis, kit, probe
+from andrailkit.sizing import budgets as bud
 from andrailkit.sizing.__main__ import fault, main, spice_number
 from andrailkit.sizing.analysis import CornerFigures
-from andrailkit.sizing.design import DEVICES, table, with_size
+from andrailkit.sizing.design import DEVICES, PULSE_EDGE, PULSE_WIDTH, table, with_size
 from andrailkit.sizing.kit import SizingError
 from andrailkit.sizing.tables import SIZES_FILE, fault_fingers, read_sizes, same_sizes, write_sizes
 
@@ -100,7 +101,7 @@ def test_bench_prints_the_dropout_of_the_committed_table(monkeypatch, tmp_path, 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     devices = read_sizes()
     bias, _ = analysis.bias_current(devices, corner)
-    expected = analysis.clamp(devices, corner, bias, 50e-6)["dropout"] * 1e3
+    expected = analysis.operating(devices, corner, bias, 50e-6)["dropout"] * 1e3
     assert float(printed["dropout_mv"]) == pytest.approx(expected, abs=0.01)
     assert 50 < float(printed["dropout_mv"]) < 150
 
@@ -132,12 +133,22 @@ def test_every_budget_is_met_with_the_committed_table(capsys):
 
 
 def test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold():
-    # undersized_pass_dropout in the sizing code: M8 at the fault's finger count
-    devices = with_size(read_sizes(), "M8", ng=fault_fingers())
+    # undersized_pass_dropout in the sizing code: M8 at the fault's finger count against the
+    # bounds of the committed design, which do not depend on M8's width
+    devices = read_sizes()
+    fault = with_size(devices, "M8", ng=fault_fingers())
     ss_cold = kit.corner_named("ss_cold")
-    budgets = {b.name: b for b in analysis.budgets(analysis.evaluate(devices, [ss_cold]), devices)}
+    results = analysis.evaluate(devices, [ss_cold], alternatives=False)
+    budgets = {b.name: b for b in analysis.budgets(results, fault)}
     assert not budgets["M8 least width"].met()
     assert budgets["M8 greatest width"].met()
+
+
+def test_the_fault_width_of_m8_cannot_carry_the_load_at_ss_cold():
+    # with so narrow an M8 the gate drive that 500 uA needs is more than the supply gives
+    fault = with_size(read_sizes(), "M8", ng=fault_fingers())
+    with pytest.raises(SizingError, match="more than VDD"):
+        analysis.evaluate(fault, [kit.corner_named("ss_cold")], alternatives=False)
 
 
 def test_a_table_without_the_fault_width_fails(tmp_path):
@@ -145,3 +156,60 @@ def test_a_table_without_the_fault_width_fails(tmp_path):
     write_sizes(with_size(DEVICES, "M8", ng=71), path, ["test"])
     with pytest.raises(SizingError, match="no m8fault_ng"):
         fault_fingers(path)
+
+
+def figures(corner, **changes):
+    """Corner figures that meet every budget, with some values changed."""
+    values = {"filter_offset": 1e-3, "residual": 0.5e-3, "filter_corner": 1.0, "headroom": 0.05,
+              "width_least": 100.0, "width_greatest": 1000.0,
+              "iq_branches": {"bias": 1e-6}}
+    values.update(changes)
+    return CornerFigures(corner, 27.0, values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_conduction_takes_the_greatest_residual_of_either_sign_in_either_order(order):
+    results = [figures("tt", residual=1e-3), figures("ff_hot", residual=-2e-3),
+               figures("ss_cold", residual=1.5e-3)][::order]
+    budgets = {b.name: b for b in analysis.budgets(results, with_size(DEVICES, "M8", ng=60))}
+    worst = budgets["switch conduction"].worst()
+    assert worst.corner == "ff_hot" and worst.value == pytest.approx(2e-3)
+    assert budgets["switch conduction"].met()
+
+
+@pytest.mark.parametrize("residual", [2.6e-3, -2.6e-3])
+def test_a_residual_just_past_the_limit_fails_in_either_sense(residual):
+    results = [figures("tt"), figures("ss_cold", residual=residual)]
+    budgets = {b.name: b for b in analysis.budgets(results, with_size(DEVICES, "M8", ng=60))}
+    assert not budgets["switch conduction"].met()
+    assert budgets["filter offset"].met()
+
+
+def test_a_corner_without_a_residual_fails():
+    results = [figures("tt"), CornerFigures("ss_cold", -20.0, {
+        key: value for key, value in figures("ss_cold").values.items() if key != "residual"})]
+    with pytest.raises(KeyError, match="residual"):
+        analysis.budgets(results, with_size(DEVICES, "M8", ng=60))
+
+
+def test_the_first_five_pmos_switches_leave_vc2_near_ground_at_ss_cold():
+    # design review R10: hv PMOS switches across the units see only VC1 as their VSG
+    devices = read_sizes()
+    ss_cold = kit.corner_named("ss_cold")
+    values = analysis.at_corner(devices, ss_cold).values
+    assert values["residual_five_pmos"] > 0.8 * values["vc1"]
+    assert abs(values["residual"]) < 0.1 * abs(values["residual_five_pmos"])
+
+
+def test_the_precharge_keeps_its_limit_with_30_percent_less_clamp_current_at_ss_cold():
+    # M29's gate drive is VSG5, which falls as the clamp current falls; at 60 % of the simulated
+    # current the residual passes its limit at ss_cold (design review Z13)
+    devices = read_sizes()
+    parts = table(devices)
+    ss_cold = kit.corner_named("ss_cold")
+    bias, _ = analysis.bias_current(devices, ss_cold)
+    current = analysis.operating(devices, ss_cold, bias, 500e-6)["i_clamp"]
+    found = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
+                            analysis._switches(parts), 0.7 * current, ss_cold, PULSE_WIDTH,
+                            PULSE_EDGE)
+    assert 0 < found["residual"] < bud.SWITCH_RESIDUAL_LIMIT

@@ -1,6 +1,6 @@
 * psr_enhancer device table
 * generated file, do not edit: written by python -m andrailkit.sizing
-* Command: `python -m andrailkit.sizing --jobs 4` at commit 167100f, 9 corners in 48 s.
+* Command: `python -m andrailkit.sizing --jobs 8` at commit 4ed2045, 9 corners in 113 s.
 * w is the total width (every finger), l the length; a cap_cmim or rppd has w and l only
 * a device's model and role stand in the sizing code's table (andrailkit.sizing.design)
 .param m1_w=2u m1_l=0.5u m1_ng=1
@@ -14,7 +14,7 @@
 .param m19_w=0.15u m19_l=8u m19_ng=1
 .param m20_w=0.5u m20_l=1u m20_ng=1
 .param m21_w=0.5u m21_l=1u m21_ng=1
-.param m5_w=6.24u m5_l=0.5u m5_ng=1
+.param m5_w=6.96u m5_l=0.5u m5_ng=1
 .param m6_w=40u m6_l=0.5u m6_ng=4
 .param m7_w=40u m7_l=0.5u m7_ng=4
 .param m9_w=20u m9_l=0.5u m9_ng=2
@@ -23,7 +23,7 @@
 .param m12_w=4u m12_l=1u m12_ng=1
 .param m13_w=2u m13_l=4u m13_ng=1
 .param m14_w=4u m14_l=1u m14_ng=1
-.param m8_w=440u m8_l=0.3u m8_ng=88
+.param m8_w=215u m8_l=0.2u m8_ng=43
 .param mr1_w=0.15u mr1_l=4u mr1_ng=1
 .param mr2_w=0.15u mr2_l=4u mr2_ng=1
 .param mr3_w=0.15u mr3_l=4u mr3_ng=1
@@ -37,15 +37,12 @@
 .param m24_w=0.5u m24_l=0.13u m24_ng=1
 .param m26_w=0.5u m26_l=0.13u m26_ng=1
 .param m28_w=0.5u m28_l=0.13u m28_ng=1
-.param m29_w=0.3u m29_l=0.45u m29_ng=1
-.param m30_w=0.3u m30_l=0.45u m30_ng=1
-.param m31_w=0.3u m31_l=0.45u m31_ng=1
-.param m32_w=0.3u m32_l=0.45u m32_ng=1
-.param m33_w=0.3u m33_l=0.45u m33_ng=1
+.param m29_w=0.45u m29_l=0.45u m29_ng=1
+.param m30_w=1u m30_l=0.45u m30_ng=1
 .param c2_w=26u c2_l=26u
 .param c1_w=8u c1_l=8u
 .param rm_w=0.5u rm_l=10u
 .param cm_w=26u cm_l=26u
 .param cc_w=41u cc_l=41u
 * undersized_pass_dropout: M8 with half the least width that carries 500 uA within 150 mV at ss and -20 C, rounded down to whole fingers
-.param m8fault_ng=30
+.param m8fault_ng=7

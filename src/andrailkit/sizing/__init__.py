@@ -1,2 +1,3 @@
 """Sizing of the PSR enhancer: device parameters from the kit's models, equations 9, 10, 14
-and 15 of the reference paper, the plan's four budgets and the first device table."""
+and 15 of the reference paper, simulated mirror currents and filter precharge, the plan's
+budgets and the device table."""

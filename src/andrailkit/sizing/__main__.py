@@ -72,7 +72,7 @@ def bench(sizes, environ):
     corner, header, load = bench_corner(environ)
     devices = read_sizes(sizes)
     bias, _ = analysis.bias_current(devices, corner, header)
-    figures = analysis.clamp(devices, corner, bias, load, header)
+    figures = analysis.operating(devices, corner, bias, load, header)
     print(f"dropout_mv = {figures['dropout'] * 1e3:.4f}")
     print(f"vsd7_mv = {figures['vsd7'] * 1e3:.4f}")
     print(f"ibias_ua = {bias * 1e6:.4f}")
@@ -110,7 +110,7 @@ def main(argv=None):
             devices = read_sizes(args.sizes)
             results = analysis.evaluate(devices, corners, jobs=args.jobs)
         else:
-            devices, results, lengths = analysis.choose(corners, jobs=args.jobs)
+            devices, results, candidates = analysis.choose(corners, jobs=args.jobs)
         budget_list = analysis.budgets(results, devices)
         elapsed = time.monotonic() - start
         failed = [budget.name for budget in budget_list if not budget.met()]
@@ -127,7 +127,7 @@ def main(argv=None):
         fault_width = fault(results, devices)
         args.report.parent.mkdir(parents=True, exist_ok=True)
         args.report.write_text(render(devices, results, budget_list, fault_width, provenance,
-                                             lengths))
+                                      candidates))
         write_sizes(devices, args.sizes, provenance, fault_width["fingers"])
         changed = same_sizes(devices, read_sizes(args.sizes))
         if changed:

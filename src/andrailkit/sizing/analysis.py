@@ -2,14 +2,22 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
+import numpy as np
+
 from . import budgets as bud
 from . import probe
-from .design import BIAS_TARGET, CURRENTS, DEVICES, DROPOUT_TARGET, composite_aspect, table, with_size
+from .design import (BIAS_TARGET, CURRENTS, DEVICES, DROPOUT_TARGET, PULSE_EDGE, PULSE_WIDTH,
+                     composite_aspect, table, with_size)
 from .equations import ctat_bias_eq9, dropout_solved, paper_lambda
 from .kit import SizingError
 from .probe import thermal_voltage
 
 SAT_VDS = 0.6
+
+# the mirror currents and the clamp's voltages settle together; a change below this between
+# two passes ends the loop
+MIRROR_SETTLED = 2e-3
+MIRROR_PASSES = 6
 
 
 @dataclass
@@ -17,6 +25,23 @@ class CornerFigures:
     corner: str
     temp: float
     values: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Branches:
+    """Currents of the clamp (M5 and M6), the control device (M7) and the level shifter (M10)."""
+    clamp: float
+    control: float
+    shifter: float
+
+    @classmethod
+    def nominal(cls, bias):
+        return cls(CURRENTS.clamp * bias, CURRENTS.control * bias, CURRENTS.shifter * bias)
+
+    def close_to(self, other, tolerance=MIRROR_SETTLED):
+        return all(abs(a / b - 1) < tolerance for a, b in
+                   ((self.clamp, other.clamp), (self.control, other.control),
+                    (self.shifter, other.shifter)))
 
 
 def _params(device, corner, current, vds, header):
@@ -48,11 +73,14 @@ def bias_current(devices, corner, header=None):
                      "bias_eq8": eq8, "vsg1": loop["vsg1"], "vsd3": loop["vsd3"]}
 
 
-def clamp(devices, corner, bias, load, header=None):
-    """Equations 14 and 15 at one load: dropout, VSD7 and the gate voltages of M8 and M9."""
+def clamp(devices, corner, currents, load, header=None):
+    """Equations 14 and 15 at one load: dropout, VSD7 and the gate voltages of M8 and M9.
+
+    currents is a Branches of the clamp, control and level-shifter currents.
+    """
     parts = table(devices)
     m5, m6, m7, m8, m9 = (parts[name] for name in ("M5", "M6", "M7", "M8", "M9"))
-    i5, i7, i10 = CURRENTS.clamp * bias, CURRENTS.control * bias, CURRENTS.shifter * bias
+    i5, i7, i10 = currents.clamp, currents.control, currents.shifter
     p5 = _params(m5, corner, i5 * m5.aspect / composite_aspect(m5, m6), SAT_VDS, header)
     ratio = m7.aspect / composite_aspect(m5, m6) * i5 / i7
     first = _params(m7, corner, i7, SAT_VDS, header)
@@ -62,6 +90,9 @@ def clamp(devices, corner, bias, load, header=None):
     estimate = n * vt * math.log(ratio)
     p8 = _params(m8, corner, load + i7, min(estimate, bud.DROPOUT_LIMIT), header)
     p9 = _params(m9, corner, i10, corner.vdd - p8.vgs, header)
+    if not p8.vgs + p9.vgs < corner.vdd:
+        raise SizingError(f"{corner.name}: VSG8 + VSG9 = {p8.vgs + p9.vgs:.3f} V at "
+                          f"{load * 1e6:g} uA is more than VDD, so the loop cannot drive M8")
     vsd7 = p8.vgs + p9.vgs - estimate
     if not vsd7 > 0:
         raise SizingError(f"{corner.name}: M7 has no drain voltage left (VSD7 = {vsd7:.3f} V)")
@@ -72,69 +103,182 @@ def clamp(devices, corner, bias, load, header=None):
             "vsg7": p7.vgs}
 
 
-def at_corner(devices, corner, header=None):
+def _current_at(curve, voltage):
+    """Current of an output sweep (volts, amps, run) at one voltage inside it."""
+    volts, amps, run = curve
+    if not volts[0] <= voltage <= volts[-1]:
+        raise SizingError(f"{run}: {voltage:.3g} V lies outside the sweep")
+    return float(np.interp(voltage, volts, amps))
+
+
+def _knee(curve):
+    """Least output voltage at which a mirror still carries 95 % of its saturation line,
+    the line taken at SAT_VDS as for the devices' own vdsat."""
+    volts, amps, run = curve
+    return probe.knee(volts, amps, SAT_VDS, run)[2]
+
+
+def shifter_curve(devices, corner, clamp_current, header=None):
+    """M10's current against its VSD, mirrored from the M5 over M6 composite, and the VSD of
+    M5 inside the composite."""
+    parts = table(devices)
+    vsd, amps, run, inside = probe.clamp_mirror(parts["M5"], parts["M6"], parts["M10"],
+                                                clamp_current, corner, header=header)
+    return (vsd, amps, run), inside["vsd5"]
+
+
+def sink_curve(devices, corner, bias, *names, header=None):
+    """Output sweep of one NMOS sink (a bottom and top device, or one device), mirrored from
+    M17 over M18 carrying the bias current, as (volts, amps, run), and the voltage of VBN."""
+    parts = table(devices)
+    volts, amps, run, vbn = probe.sink_mirror((parts["M17"], parts["M18"]),
+                                              tuple(parts[name] for name in names), bias, corner,
+                                              header=header)
+    return (volts, amps, run), vbn
+
+
+def operating(devices, corner, bias, load, header=None):
+    """The clamp at one load with its branch currents taken from the simulated mirrors.
+
+    M13 and M14 sink the clamp at VC1, M11 and M12 sink M7 at D7, and M10 mirrors the clamp
+    at a VSD of VSG8. Each depends on the voltages that the currents set, so the two are
+    solved together, starting from the nominal ratios.
+    """
+    control_sink, vbn = sink_curve(devices, corner, bias, "M11", "M12", header=header)
+    clamp_sink, _ = sink_curve(devices, corner, bias, "M13", "M14", header=header)
+    currents = Branches.nominal(bias)
+    for _ in range(MIRROR_PASSES):
+        figures = clamp(devices, corner, currents, load, header)
+        vc1 = corner.vdd - figures["vsg5"]
+        drain7 = corner.vdd - figures["vsg8"] - figures["vsg9"]
+        i5 = _current_at(clamp_sink, vc1)
+        i7 = _current_at(control_sink, drain7)
+        shifter, vsd5 = shifter_curve(devices, corner, i5, header)
+        found = Branches(i5, i7, _current_at(shifter, figures["vsg8"]))
+        if found.close_to(currents):
+            break
+        currents = found
+    else:
+        raise SizingError(f"{corner.name}: the mirror currents did not settle in "
+                          f"{MIRROR_PASSES} passes")
+    return {**figures, "i_clamp": currents.clamp, "i_control": currents.control,
+            "i_shifter": currents.shifter, "vc1": vc1, "drain7": drain7,
+            "vsink": _knee(control_sink), "knee10": _knee(shifter), "vsd5": vsd5, "vbn": vbn,
+            "shifter_curve": shifter}
+
+
+def _switches(parts):
+    """The precharge pair as probe.precharge takes it: M29 on while its gate is high."""
+    return [(parts["M29"], "vc2", "vc1", "vss", "high"), (parts["M30"], "vc2", "vc1", "well", "low")]
+
+
+def filter_node(devices, corner, node, drain7, vout, clamp_current, header=None):
+    """Offset, corner and precharge residual of the filter node with the table's switches.
+
+    The string and M30 sit in one n-well on VC1, so their junctions conduct only towards VC1,
+    in parallel with the string, and move no DC. What drives a current through the string is
+    the gate of M7, the gates of the off switches and the drain junction of M29 (in the
+    substrate). The off switches also stand across the string and lower its resistance.
+    """
+    parts = table(devices)
+    m7, unit, mc, m29, m30 = (parts[name] for name in ("M7", "MR1", "MC", "M29", "M30"))
+    ig7 = probe.gate_current(m7.model, m7.w, m7.l, corner, node, vout, drain7, vout,
+                             ng=m7.ng, header=header)
+    ig_switches = (probe.gate_current(m29.model, m29.w, m29.l, corner, 0.0, node, node, 0.0,
+                                      ng=m29.ng, header=header)
+                   + probe.gate_current(m30.model, m30.w, m30.l, corner, corner.vdd, node, node,
+                                        node, ng=m30.ng, header=header))
+    junction = probe.drain_leakage(m29.model, m29.w, m29.l, corner, node, 0.0, 0.0, ng=m29.ng,
+                                   header=header)
+    units = sum(1 for name in parts if name.startswith("MR"))
+    resistance = probe.string_resistance(unit.model, unit.w, unit.l, units, corner, node,
+                                         well="common",
+                                         across=[(m29, 0.0, "vss"), (m30, corner.vdd, "well")],
+                                         header=header)
+    capacitance = probe.cmim_capacitance(mc.w, mc.l, corner, header=header)
+    settled = probe.precharge(parts["M5"], parts["M6"], unit, units, mc, _switches(parts),
+                              clamp_current, corner, PULSE_WIDTH, PULSE_EDGE, header=header)
+    injected = ig7 + ig_switches + junction
+    return {"ig7": ig7, "ig_switches": ig_switches, "junction29": junction,
+            "injected": injected, "r_string": resistance, "c_filter": capacitance,
+            "offset_leak": bud.filter_offset(injected, resistance),
+            "residual": settled["residual"], "vc1_precharge": settled["vc1"],
+            "filter_offset": bud.filter_total_offset(injected, resistance, settled["residual"]),
+            "filter_corner": bud.filter_corner(resistance, capacitance)}
+
+
+# M29's gate drive is VSG5, so the precharge is also run with the clamp current cut to this share
+LOW_CLAMP = 0.6
+
+
+def filter_alternatives(devices, corner, values, header=None):
+    """The choices the filter offset and the precharge rest on, each against what it replaced."""
+    parts = table(devices)
+    m7, unit, m29, m30 = (parts[name] for name in ("M7", "MR1", "M29", "M30"))
+    node, vout = values["vc1"], corner.vdd - values["dropout"]
+    resistance = values["r_string"]
+    ig7_lv = probe.gate_current("sg13_lv_pmos", m7.w, m7.l, corner, node, vout,
+                                values["drain7"], vout, ng=m7.ng, header=header)
+    lv_switches = (probe.gate_current("sg13_lv_nmos", m29.w, m29.l, corner, 0.0, node, node, 0.0,
+                                      ng=m29.ng, header=header)
+                   + probe.gate_current("sg13_lv_pmos", m30.w, m30.l, corner, corner.vdd, node,
+                                        node, node, ng=m30.ng, header=header)
+                   + probe.drain_leakage("sg13_lv_nmos", m29.w, m29.l, corner, node, 0.0, 0.0,
+                                         ng=m29.ng, header=header))
+    vdd_well = probe.drain_leakage(m30.model, m30.w, m30.l, corner, node, corner.vdd, corner.vdd,
+                                   ng=m30.ng, header=header)
+    others = values["injected"] - values["ig7"]
+    units = sum(1 for name in parts if name.startswith("MR"))
+    first = replace(parts["M30"], name="first", w=0.3, ng=1)
+    across_units = [(first, f"n{index + 1}" if index < units - 1 else "vc2",
+                     "vc1" if index == 0 else f"n{index}", "well", "low")
+                    for index in range(units)]
+    five = probe.precharge(parts["M5"], parts["M6"], unit, units, parts["MC"], across_units,
+                           values["i_clamp"], corner, PULSE_WIDTH, PULSE_EDGE, header=header)
+    starved = probe.precharge(parts["M5"], parts["M6"], unit, units, parts["MC"], _switches(parts),
+                              LOW_CLAMP * values["i_clamp"], corner, PULSE_WIDTH, PULSE_EDGE,
+                              header=header)
+    return {"offset_lv_m7": bud.filter_offset(ig7_lv + others, resistance),
+            "offset_lv_switches": bud.filter_offset(values["ig7"] + lv_switches, resistance),
+            "offset_vdd_well": bud.filter_offset(values["injected"] + vdd_well, resistance),
+            "residual_five_pmos": five["residual"], "residual_low_clamp": starved["residual"]}
+
+
+def at_corner(devices, corner, header=None, alternatives=True):
     parts = table(devices)
     bias, bias_detail = bias_current(devices, corner, header)
-    values = {"bias": bias, **bias_detail}
-    i7, i10 = CURRENTS.control * bias, CURRENTS.shifter * bias
+    values = {"vdd": corner.vdd, "bias": bias, **bias_detail}
 
-    # clamp and dropout at full load
-    values.update(clamp(devices, corner, bias, CURRENTS.load_max, header))
-
-    # sink of M7: bottom and cascode each at their saturation voltage
-    m11, m12 = parts["M11"], parts["M12"]
-    vsink = (_params(m11, corner, i7, SAT_VDS, header).vdsat
-             + _params(m12, corner, i7, SAT_VDS, header).vdsat)
-    values["vsink"] = vsink
-    values["headroom"] = bud.pass_headroom(corner.vdd, values["vsg8"], values["vsg9"], vsink)
+    # clamp, dropout and the mirror currents at full load
+    values.update(operating(devices, corner, bias, CURRENTS.load_max, header))
+    i5, i7 = values["i_clamp"], values["i_control"]
+    values["headroom"] = bud.pass_headroom(corner.vdd, values["vsg8"], values["vsg9"],
+                                           values["vsink"])
 
     # pass width from both ends, per um of M8's finger. To keep regulating, M8 must carry the
     # full load at the clamp's own dropout with the gate voltage that M9 and the sink leave it;
     # the fault width is taken at the specification's dropout limit instead.
     m8 = parts["M8"]
-    gate = corner.vdd - values["vsg9"] - vsink
+    gate = corner.vdd - values["vsg9"] - values["vsink"]
     values.update(pass_bounds(m8, corner, gate, values["dropout"], i7, header))
     values["gate_available"] = gate
 
-    # filter node. The string and its switches sit in one n-well on VC1, so their junctions
-    # only conduct towards VC1, in parallel with the string, and move no DC. What drives a
-    # current through the string is the gate of M7 (source at VOUT) and the gates of the off
-    # switches (at VDD). Every switch's current is counted as if it entered at the filter end.
-    m7, unit, mc = parts["M7"], parts["MR1"], parts["MC"]
-    switches = [parts[f"M{index}"] for index in range(29, 34)]
-    switch = switches[0]
-    node = corner.vdd - values["vsg5"]
-    vout = corner.vdd - values["dropout"]
-    drain7 = corner.vdd - values["vsg8"] - values["vsg9"]
-    ig7 = probe.gate_current(m7.model, m7.w, m7.l, corner, node, vout, drain7, vout,
-                             ng=m7.ng, header=header)
-    ig_switch = probe.gate_current(switch.model, switch.w, switch.l, corner, corner.vdd,
-                                   node, node, node, ng=switch.ng, header=header)
-    units = sum(1 for name in parts if name.startswith("MR"))
-    resistance = probe.string_resistance(unit.model, unit.w, unit.l, units, corner, node,
-                                         well="common", header=header)
-    capacitance = probe.cmim_capacitance(mc.w, mc.l, corner, header=header)
-    injected = ig7 + len(switches) * ig_switch
-    values.update({"ig7": ig7, "ig_switch": ig_switch, "injected": injected,
-                   "r_string": resistance,
-                   "c_filter": capacitance,
-                   "filter_offset": bud.filter_offset(injected, resistance),
-                   "filter_corner": bud.filter_corner(resistance, capacitance)})
+    # level shifter at no load: M10's VSD is VSG8 with M8 carrying M7's current only
+    vsg8_idle = _params(m8, corner, i7, values["dropout"], header).vgs
+    i10_idle = _current_at(values.pop("shifter_curve"), vsg8_idle)
+    values.update({"vsg8_idle": vsg8_idle, "i_shifter_idle": i10_idle})
 
-    # the choices the figure rests on, each against what it replaced (design review R1)
-    ig7_lv = probe.gate_current("sg13_lv_pmos", m7.w, m7.l, corner, node, vout, drain7, vout,
-                                ng=m7.ng, header=header)
-    ig_switch_lv = probe.gate_current("sg13_lv_pmos", switch.w, switch.l, corner, corner.vdd,
-                                      node, node, node, ng=switch.ng, header=header)
-    junction_vdd_well = probe.terminal_leakage(switch.model, switch.w, switch.l, corner, node,
-                                               corner.vdd, corner.vdd, ng=switch.ng,
-                                               header=header)
-    values.update({
-        "ig7_lv": ig7_lv, "ig_switch_lv": ig_switch_lv, "junction_vdd_well": junction_vdd_well,
-        "offset_lv_m7": bud.filter_offset(ig7_lv + len(switches) * ig_switch, resistance),
-        "offset_lv_switches": bud.filter_offset(ig7 + len(switches) * ig_switch_lv, resistance),
-        "offset_vdd_well": bud.filter_offset(injected + junction_vdd_well, resistance),
-    })
+    # M1 branch of the bias core: M15 and M16 mirror M17 and M18 at the gate of M1 and M4
+    i15 = _current_at(sink_curve(devices, corner, bias, "M15", "M16", header=header)[0],
+                      corner.vdd - values["vsg1"])
+
+    # M19 out of M3's well, which the bias core above holds at VDD (its well as drawn is step 4)
+    i19 = _current_at(sink_curve(devices, corner, bias, "M19", header=header)[0], corner.vdd)
+
+    values.update(filter_node(devices, corner, values["vc1"], values["drain7"],
+                              corner.vdd - values["dropout"], i5, header))
+    if alternatives:
+        values.update(filter_alternatives(devices, corner, values, header))
 
     # quiescent branches
     off = {}
@@ -143,12 +287,12 @@ def at_corner(devices, corner, header=None):
         off[name] = probe.off_leakage_per_um(device.model, device.w, device.l, corner,
                                              corner.vdd, header=header) * device.width
     values["iq_branches"] = {
-        "bias, M1 branch": bias,
-        "bias, M2 branch": bias,
-        "M3 well, M19": bias * parts["M19"].aspect / parts["M15"].aspect,
-        "clamp, M5": CURRENTS.clamp * bias,
-        "control, M7 through M8": i7,
-        "level shifter, M10": i10,
+        "bias, M1 branch (M15, M16)": i15,
+        "bias, M2 branch (M17, M18)": bias,
+        "M3 well, M19": i19,
+        "clamp, M5 (M13, M14)": i5,
+        "control, M7 through M8 (M11, M12)": i7,
+        "level shifter, M10": max(values["i_shifter"], i10_idle),
         "start-up devices, off": off["M20"] + off["M21"] + off["M22"]
         + 3 * (off["M23"] + off["M24"]),
     }
@@ -165,13 +309,13 @@ def size_bias_and_clamp(devices, tt, header=None, rounds=3):
         devices = with_size(devices, "M3", w=width3 / m3.ng)
 
         bias, _ = bias_current(devices, tt, header)
-        figures = clamp(devices, tt, bias, CURRENTS.load_max, header)
+        figures = operating(devices, tt, bias, CURRENTS.load_max, header)
         parts = table(devices)
         m5, m6, m7 = parts["M5"], parts["M6"], parts["M7"]
         vt = thermal_voltage(tt.temp)
         clm = figures["dropout"] - figures["n_clamp"] * vt * math.log(figures["density_ratio"])
         ratio = math.exp((DROPOUT_TARGET - clm) / (figures["n_clamp"] * vt))
-        s5_composite = m7.aspect / ratio * CURRENTS.clamp / CURRENTS.control
+        s5_composite = m7.aspect / ratio * figures["i_clamp"] / figures["i_control"]
         s5 = 1.0 / (1.0 / s5_composite - 1.0 / m6.aspect)
         if not s5 > 0:
             raise SizingError("M6 is too small for the composite aspect ratio M5 needs")
@@ -204,7 +348,7 @@ def pass_lengths(devices, corners, results, lengths=PASS_LENGTHS, header=None, j
         device = replace(m8, l=length)
         rows = [pass_bounds(device, corner, by_name[corner.name].values["gate_available"],
                             by_name[corner.name].values["dropout"],
-                            CURRENTS.control * by_name[corner.name].values["bias"], header)
+                            by_name[corner.name].values["i_control"], header)
                 for corner in corners]
         least = max(zip(rows, corners), key=lambda pair: pair[0]["width_least"])
         greatest = min(zip(rows, corners), key=lambda pair: pair[0]["width_greatest"])
@@ -243,24 +387,66 @@ def size_pass(devices, least, greatest):
     return with_size(devices, "M8", ng=fingers)
 
 
-def evaluate(devices, corners, header=None, jobs=2):
+def evaluate(devices, corners, header=None, jobs=2, alternatives=True):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(lambda corner: at_corner(devices, corner, header), corners))
+        results = list(pool.map(lambda corner: at_corner(devices, corner, header, alternatives),
+                                corners))
     return results
 
 
-def choose(corners, jobs=2):
-    """First sizes: bias and clamp at tt, then L8 and W8 from M8's bounds over every corner.
+SWITCH_WIDTHS = (0.3, 0.45, 0.6, 0.8, 1.0)   # um of M29, one finger at the least hv length
 
-    Returns the device table, the figures at every corner and the table of L8 candidates.
+
+def switch_widths(devices, corners, results, widths=SWITCH_WIDTHS, header=None, jobs=2):
+    """For each candidate width of M29, the worst filter offset and residual over every corner.
+
+    A wider M29 closes the precharge faster but puts more junction on VC2; both land in the
+    offset at ss_cold, so the two are taken together.
+    """
+    by_name = {result.corner: result.values for result in results}
+
+    def worst(width):
+        trial = with_size(devices, "M29", w=width, ng=1)
+        rows = []
+        for corner in corners:
+            values = by_name[corner.name]
+            found = filter_node(trial, corner, values["vc1"], values["drain7"],
+                                corner.vdd - values["dropout"], values["i_clamp"], header)
+            rows.append((corner.name, found))
+        offset = max(rows, key=lambda row: row[1]["filter_offset"])
+        residual = max(rows, key=lambda row: abs(row[1]["residual"]))
+        return {"w": width, "offset": offset[1]["filter_offset"], "offset_corner": offset[0],
+                "residual": abs(residual[1]["residual"]), "residual_corner": residual[0]}
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(worst, widths))
+
+
+def switch_width(candidates):
+    """The candidate width of M29 with the least worst filter offset."""
+    if not candidates:
+        raise SizingError("no candidate width for M29")
+    return min(candidates, key=lambda row: row["offset"])
+
+
+def choose(corners, jobs=2):
+    """First sizes: bias and clamp at tt, L8 and W8 from M8's bounds over every corner, then
+    M29 from the filter offset over every corner.
+
+    Returns the device table, the figures at every corner and the candidate tables of L8 and
+    of M29's width.
     """
     tt = next(corner for corner in corners if corner.process == "tt")
     devices = size_bias_and_clamp(DEVICES, tt)
-    first = evaluate(devices, corners, jobs=jobs)
+    first = evaluate(devices, corners, jobs=jobs, alternatives=False)
     candidates = pass_lengths(devices, corners, first, jobs=jobs)
     best = pass_length(candidates)
     devices = size_pass(with_size(devices, "M8", l=best["l"]), best["least"], best["greatest"])
-    return devices, evaluate(devices, corners, jobs=jobs), candidates
+    second = evaluate(devices, corners, jobs=jobs, alternatives=False)
+    switches = switch_widths(devices, corners, second, jobs=jobs)
+    devices = with_size(devices, "M29", w=switch_width(switches)["w"], ng=1)
+    return devices, evaluate(devices, corners, jobs=jobs), {"pass": candidates,
+                                                            "switch": switches}
 
 
 def budgets(results, devices):
@@ -268,10 +454,12 @@ def budgets(results, devices):
     rows = {key: [bud.Row(result.corner, result.values[key], result.values) for result in results]
             for key in ("filter_offset", "filter_corner", "headroom", "width_least",
                         "width_greatest")}
+    residual = [bud.Row(result.corner, abs(result.values["residual"])) for result in results]
     iq_total = [bud.Row(result.corner, sum(result.values["iq_branches"].values()))
                 for result in results]
     return [
         bud.Budget("filter offset", "mV", bud.FILTER_OFFSET_LIMIT, "max", rows["filter_offset"], 1e-3),
+        bud.Budget("switch conduction", "mV", bud.SWITCH_RESIDUAL_LIMIT, "max", residual, 1e-3),
         bud.Budget("filter corner", "Hz", bud.filter_corner_limit(), "max", rows["filter_corner"]),
         bud.Budget("pass headroom", "mV", bud.HEADROOM_MARGIN, "min", rows["headroom"], 1e-3),
         bud.Budget("M8 least width", "um", m8.width, "max", rows["width_least"]),

@@ -6,6 +6,9 @@ IQ_LIMIT = 10e-6             # A, the specification's iq row
 
 # own limits of the budgets
 FILTER_OFFSET_LIMIT = 0.005  # V; a twentieth of the dropout, so the 20 % goal keeps its room
+# V; what the precharge leaves on VC2 decays only with the string's time constant (minutes at
+# ss_cold), so it takes its share of the offset budget and not of the 5 % start-up window
+SWITCH_RESIDUAL_LIMIT = FILTER_OFFSET_LIMIT / 2
 PSR_1K_LIMIT_DB = -30.0
 PSR_MARGIN_DB = 6.0          # the filter alone must beat the psr_1k row by this much
 HEADROOM_MARGIN = 0.0        # V, the sinks must stay saturated
@@ -60,6 +63,13 @@ def filter_offset(node_current, resistance):
         raise ValueError(f"node current {node_current} A and resistance {resistance} ohm "
                          "must be positive")
     return node_current * resistance
+
+
+def filter_total_offset(node_current, resistance, residual):
+    """Leakage offset and what the precharge left on VC2, both taken as adding up."""
+    if not math.isfinite(residual):
+        raise ValueError(f"precharge residual {residual} V is not a number")
+    return filter_offset(node_current, resistance) + abs(residual)
 
 
 def filter_corner(resistance, capacitance):

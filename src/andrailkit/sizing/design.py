@@ -1,7 +1,7 @@
 from dataclasses import dataclass, replace
 
-LV_N, LV_P, HV_P = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"
-MOS = (LV_N, LV_P, HV_P, "sg13_hv_nmos")
+LV_N, LV_P, HV_N, HV_P = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
+MOS = (LV_N, LV_P, HV_P, HV_N)
 
 
 @dataclass(frozen=True)
@@ -71,8 +71,10 @@ DEVICES = (
       for index in (23, 25, 27)),
     *(Device(f"M{index}", LV_N, 0.5, 0.13, 1, "filter start-up", "inverter NMOS")
       for index in (24, 26, 28)),
-    *(Device(f"M{index}", HV_P, 0.3, 0.45, 1, "filter start-up",
-             "switch across one pseudo-resistor unit, thick oxide, in the string's n-well on VC1") for index in range(29, 34)),
+    Device("M29", HV_N, 0.45, 0.45, 1, "filter start-up",
+           "precharge switch from VC1 to VC2, drain on VC2, gate at VDD during the pulse"),
+    Device("M30", HV_P, 1.0, 0.45, 1, "filter start-up",
+           "precharge switch beside M29, gate at 0 V during the pulse, in the string's n-well on VC1"),
     Device("C2", "cap_cmim", 26.0, 26.0, 1, "filter start-up", "pulse capacitor"),
     Device("C1", "cap_cmim", 8.0, 8.0, 1, "bias start-up", "start-up capacitor"),
     # compensation
@@ -82,6 +84,12 @@ DEVICES = (
 )
 
 CURRENTS = Currents()
+
+# The pulse that the filter start-up must deliver once VDD has reached 1.2 V: M29's gate at
+# VDD and M30's at 0 V for at least this long, then both turned off within the edge. The
+# switch budget is simulated with exactly this pulse, so the pulse generator is held to it.
+PULSE_WIDTH = 20e-6
+PULSE_EDGE = 1e-9
 
 # the bias current aimed at when M3 is sized, and the dropout aimed at when M5 is sized
 BIAS_TARGET = 0.5e-6

@@ -1,4 +1,5 @@
 import hashlib
+import itertools
 import math
 import os
 import re
@@ -18,6 +19,8 @@ ERROR = re.compile(r"^\s*(error|\*\*\* error|fatal)|error on line|could not find
 # a hang is a failure, never a slow pass
 HANG_SECONDS = 600
 
+RUNS = itertools.count()
+
 
 def run_root():
     if os.environ.get("SIGNOFF_DIR"):
@@ -27,8 +30,10 @@ def run_root():
 
 def run_deck(deck, name, files=(), executable="ngspice"):
     """Run one deck in its own folder with one thread; returns stdout and the named files."""
+    # the same deck may run twice at once from two threads or processes, so every run gets a
+    # folder of its own
     digest = hashlib.sha1(deck.encode()).hexdigest()[:12]
-    folder = run_root() / f"{name}-{digest}"
+    folder = run_root() / f"{name}-{digest}-{os.getpid()}-{next(RUNS)}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -57,6 +62,9 @@ def run_deck(deck, name, files=(), executable="ngspice"):
         if not path.is_file():
             raise SizingError(f"{name}: ngspice wrote no {file} in {folder}")
         tables[file] = read_table(path, name)
+
+    # a failed run keeps its folder for a look; thousands of good ones would fill build/
+    shutil.rmtree(folder)
     return output, tables
 
 

@@ -13,6 +13,10 @@ SWEEP_TOP = 1.2
 # a sink counts as saturated while it carries 95 % of its saturation line's current
 SATURATED = 0.95
 
+# the precharge transient runs at each tolerance, and its residual must agree within this
+PRECHARGE_RELTOL = (1e-5, 1e-6)
+PRECHARGE_AGREE = 50e-6
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
@@ -41,6 +45,19 @@ class DeviceParams:
 
 def _instance(device, w, l, ng, drain="d", gate="g", source="0", bulk="b"):
     return f"XM1 {drain} {gate} {source} {bulk} {device} w={w * ng:.6g}u l={l:.6g}u ng={ng}\n"
+
+
+def _line(name, drain, gate, source, bulk, device):
+    """One instance of a device of the table (model, width of every finger, l, ng)."""
+    return (f"X{name} {drain} {gate} {source} {bulk} {device.model} "
+            f"w={device.width:.6g}u l={device.l:.6g}u ng={device.ng}\n")
+
+
+def _check_table_device(device, corner, sign=None):
+    _check(corner, device.model, device.width / device.ng, device.l, device.ng)
+    if sign is not None and check_device(device.model) != sign:
+        kind = "an NMOS" if sign > 0 else "a PMOS"
+        raise ValueError(f"{device.model} in this place must be {kind}")
 
 
 def _deck(title, header, body, control):
@@ -108,6 +125,28 @@ def _at_current(voltage, current, target, what, run):
     return float(np.interp(math.log(target), log, voltage))
 
 
+def knee(vd, id_d, vds, run):
+    """Current, lambda and saturation voltage of a drain sweep at its working point vds.
+
+    The saturation voltage is the highest swept voltage below vds at which the current still
+    falls short of SATURATED times the saturation line through the working point.
+    """
+    if np.any(id_d[1:] <= 0):
+        raise SizingError(f"{run}: the drain current is not positive over the sweep")
+    if not vd[0] < vds <= vd[-1]:
+        raise SizingError(f"{run}: the working point {vds:.3g} V lies outside the sweep "
+                          f"{vd[0]:.3g} to {vd[-1]:.3g} V")
+    at_vds = float(np.interp(vds, vd, id_d))
+    gds = float(np.interp(vds, vd, np.gradient(id_d, vd)))
+    lam = gds / at_vds
+    line = at_vds * (1 + lam * (vd - vds))
+    below = np.nonzero(id_d < SATURATED * line)[0]
+    below = below[vd[below] < vds]
+    if below.size == 0:
+        raise SizingError(f"{run}: no triode region below {vds:.3g} V to find the knee")
+    return at_vds, lam, float(vd[below[-1] + 1])
+
+
 def params(device, w, l, corner, current, vds, ng=1, vsb=0.0, header=None):
     """n, lambda, threshold and saturation voltage of one device at one bias point."""
     _check(corner, device, w, l, ng, current=current, vds=vds)
@@ -118,17 +157,7 @@ def params(device, w, l, corner, current, vds, ng=1, vsb=0.0, header=None):
     n = 1.0 / (thermal_voltage(corner.temp) * float(np.interp(vgs, vg, slope)))
 
     vd, id_d, run = drain_sweep(device, w, l, corner, vgs, ng, vsb, header)
-    if np.any(id_d[1:] <= 0):
-        raise SizingError(f"{run}: the drain current is not positive over the sweep")
-    at_vds = float(np.interp(vds, vd, id_d))
-    gds = float(np.interp(vds, vd, np.gradient(id_d, vd)))
-    lam = gds / at_vds
-    line = at_vds * (1 + lam * (vd - vds))
-    below = np.nonzero(id_d < SATURATED * line)[0]
-    below = below[vd[below] < vds]
-    if below.size == 0:
-        raise SizingError(f"{run}: no triode region below vds = {vds} V to find vdsat")
-    vdsat = float(vd[below[-1] + 1])
+    _, lam, vdsat = knee(vd, id_d, vds, run)
     if not n > 0.5 or not vdsat > 0:
         raise SizingError(f"{run}: n = {n:.3g} or vdsat = {vdsat:.3g} V is not physical")
     return DeviceParams(device, w, l, ng, corner.name, corner.temp, current, vds,
@@ -176,13 +205,14 @@ def _ac_admittance(title, header, body, probe_source, frequency, run):
     return complex(values["y_re"], values["y_im"])
 
 
-def string_resistance(device, w, l, count, corner, node, well="common", header=None):
+def string_resistance(device, w, l, count, corner, node, well="common", across=(), header=None):
     """Small-signal resistance of count pseudo-resistor units in series at 0 V across.
 
     Each unit is a PMOS with its gate tied to its end towards node a (the driven end). Its well
     is the string's common well on node a (well="common") or its own end towards node a
-    (well="own"). It is read as 1/Re(Y) at 1 Hz, because a DC difference of femtoamps drowns
-    in the solver's tolerances.
+    (well="own"). across holds off switches from end to end as (device, gate volts, bulk),
+    where bulk is "vss" or "well". It is read as 1/Re(Y) at 1 Hz, because a DC difference of
+    femtoamps drowns in the solver's tolerances.
     """
     if well not in ("common", "own"):
         raise ValueError(f"well = {well!r} of the pseudo-resistor string is not common or own")
@@ -197,7 +227,12 @@ def string_resistance(device, w, l, count, corner, node, well="common", header=N
         bulk = "n0" if well == "common" else f"n{unit}"
         body += (f"XR{unit} n{unit} n{unit} {far} {bulk} {device} "
                  f"w={w:.6g}u l={l:.6g}u ng=1\n")
-    name = f"rstring-{device}-{w:g}-{l:g}x{count}-{well}-{corner.name}"
+    for index, (switch, gate, bulk) in enumerate(across):
+        if bulk not in ("vss", "well"):
+            raise ValueError(f"bulk {bulk!r} of a switch across the string is not vss or well")
+        body += (f"Vsw{index} sw{index} 0 {gate:.6g}\n"
+                 + _line(f"S{index}", "b", f"sw{index}", "n0", "0" if bulk == "vss" else "n0", switch))
+    name = f"rstring-{device}-{w:g}-{l:g}x{count}-{well}-{len(across)}-{corner.name}"
     admittance = _ac_admittance(name, _header(corner, header), body, "Vb", 1.0, name)
     if not admittance.real > 0:
         raise SizingError(f"{name}: the string conducts no real current ({admittance})")
@@ -233,15 +268,20 @@ def _cap_header(corner, header):
     return _header(corner, None) + passive_header(corner)
 
 
-def terminal_leakage(device, w, l, corner, node, gate, bulk, ng=1, header=None):
-    """Current that an off switch's source and drain, both at node, draw from it, in A."""
+def _off_leakage(prefix, current, device, w, l, corner, node, gate, bulk, ng, header):
+    """An off switch with drain and source both driven to node; current is the expression read."""
     _check(corner, device, w, l, ng)
     body = (f"Vn n 0 {node:.6g}\nVs s 0 {node:.6g}\nVg g 0 {gate:.6g}\nVb b 0 {bulk:.6g}\n"
             + _instance(device, w, l, ng, drain="n", source="s"))
-    control = "op\nlet ileak = abs(i(Vn) + i(Vs))\nprint ileak\n"
-    name = f"leak-{device}-{w:g}x{ng}-{l:g}-{corner.name}"
+    control = f"op\nlet ileak = abs({current})\nprint ileak\n"
+    name = f"{prefix}-{device}-{w:g}x{ng}-{l:g}-{corner.name}"
     output, _ = run_deck(_deck(name, _header(corner, header), body, control), name)
     return figures(output, ["ileak"], name)["ileak"]
+
+
+def terminal_leakage(device, w, l, corner, node, gate, bulk, ng=1, header=None):
+    """Current that an off switch's source and drain, both at node, draw from it, in A."""
+    return _off_leakage("leak", "i(Vn) + i(Vs)", device, w, l, corner, node, gate, bulk, ng, header)
 
 
 def triode_mu_cox(device, w, l, corner, vth, overdrive=0.2, vds=0.01, header=None):
@@ -260,19 +300,13 @@ def bias_loop(m1, m4, m2, m3, corner, drain2=0.4, low=20e-9, high=5e-6, step=5e-
     Returns the current and VSG1 and VSD3 there. The wells of M1, M4 and M3 are on VDD.
     """
     for device in (m1, m4, m2, m3):
-        _check(corner, device.model, device.width / device.ng, device.l, device.ng)
-        if check_device(device.model) != -1:
-            raise ValueError(f"bias core device {device.model} must be a PMOS")
+        _check_table_device(device, corner, -1)
     if not 0 < low < high or not step > 0:
         raise ValueError(f"bias sweep {low} to {high} A in steps of {step} A is empty")
 
-    def line(name, drain, gate, source, bulk, device):
-        return (f"X{name} {drain} {gate} {source} {bulk} {device.model} "
-                f"w={device.width:.6g}u l={device.l:.6g}u ng={device.ng}\n")
-
     body = (f"Vdd vdd 0 {corner.vdd:.6g}\nI1 g 0 {low:.6g}\n"
-            + line("M1", "mid", "g", "vdd", "vdd", m1) + line("M4", "g", "g", "mid", "vdd", m4)
-            + line("M3", "x", "g", "vdd", "vdd", m3) + line("M2", "d2", "g", "x", "x", m2)
+            + _line("M1", "mid", "g", "vdd", "vdd", m1) + _line("M4", "g", "g", "mid", "vdd", m4)
+            + _line("M3", "x", "g", "vdd", "vdd", m3) + _line("M2", "d2", "g", "x", "x", m2)
             + f"Vd2 d2 0 {drain2:.6g}\n")
     control = (f"dc I1 {low:.6g} {high:.6g} {step:.6g}\n"
                "let i2 = i(Vd2)\nlet vsg1 = v(vdd) - v(g)\nlet vsd3 = v(vdd) - v(x)\n"
@@ -294,3 +328,145 @@ def bias_loop(m1, m4, m2, m3, corner, drain2=0.4, low=20e-9, high=5e-6, step=5e-
     share = (ratio[k] - 1) / (ratio[k] - ratio[k + 1])
     at = lambda values: float(values[k] + share * (values[k + 1] - values[k]))
     return at(forced), {"vsg1": at(vsg1), "vsd3": at(vsd3)}
+
+
+def drain_leakage(device, w, l, corner, node, gate, bulk, ng=1, header=None):
+    """Current out of the drain of an off switch whose drain and source both sit at node, in A.
+
+    The source is driven, so only the drain's junction and gate overlap load the node.
+    """
+    return _off_leakage("drainleak", "i(Vn)", device, w, l, corner, node, gate, bulk, ng, header)
+
+
+def _output_sweep(name, header, body, corner, extra=None):
+    """Sweep the output source Vout from 0 V to VDD; the current it takes in, and extra vectors
+    given as {name: expression}, each in a column pair of its own."""
+    extra = extra or {}
+    lets = "".join(f"let {key} = {value}\n" for key, value in extra.items())
+    control = (f"dc Vout 0 {corner.vdd:.6g} {STEP:g}\nlet iout = abs(i(Vout))\n{lets}"
+               f"wrdata sweep.txt iout {' '.join(extra)}\n")
+    _, tables = run_deck(_deck(name, header, body, control), name, ["sweep.txt"])
+    return tables["sweep.txt"]
+
+
+def sink_mirror(reference, output, current, corner, header=None):
+    """Output current of an NMOS self-cascode mirror against its drain voltage, 0 V to VDD.
+
+    reference is a (bottom, top) pair of table devices; output is such a pair, or a single
+    device in a tuple of one. Every gate sits on vbn, the drain of the reference's top device,
+    into which current is forced. Returns the drain voltages, the currents, the run's name and
+    the voltage of vbn.
+    """
+    _check_corner(corner)
+    if len(reference) != 2 or len(output) not in (1, 2):
+        raise ValueError(f"a sink mirror takes a reference pair and an output of one or two "
+                         f"devices, not {len(reference)} and {len(output)}")
+    for device in (*reference, *output):
+        _check_table_device(device, corner, +1)
+    if not current > 0:
+        raise ValueError(f"mirror current {current} A must be positive")
+    if len(output) == 2:
+        out = (_line("OB", "y", "vbn", "0", "0", output[0])
+               + _line("OT", "out", "vbn", "y", "0", output[1]))
+    else:
+        out = _line("OB", "out", "vbn", "0", "0", output[0])
+    body = (f"Vdd vdd 0 {corner.vdd:.6g}\nIref vdd vbn {current:.6g}\n"
+            + _line("RB", "x", "vbn", "0", "0", reference[0])
+            + _line("RT", "vbn", "vbn", "x", "0", reference[1])
+            + out + "Vout out 0 0\n")
+    name = "sink-" + "-".join(f"{device.width:g}" for device in output) + f"-{corner.name}"
+    data = _output_sweep(name, _header(corner, header), body, corner, extra={"vbn": "v(vbn)"})
+    if data.shape[1] < 4:
+        raise SizingError(f"{name}: sweep.txt holds {data.shape[1]} columns, not 4")
+    return data[:, 0], data[:, 1], name, float(data[-1, 3])
+
+
+def clamp_mirror(top, bottom, output, current, corner, header=None):
+    """Current of M10 against its VSD, 0 V to VDD, with its gate on the M5 over M6 composite.
+
+    current is forced out of the composite's diode node vc1, as the clamp's sink draws it.
+    Returns VSD and current, the run's name, and VSD of the top device (M5) inside the
+    composite and VC1 as {"vsd5", "vc1"}.
+    """
+    _check_corner(corner)
+    for device in (top, bottom, output):
+        _check_table_device(device, corner, -1)
+    if not current > 0:
+        raise ValueError(f"mirror current {current} A must be positive")
+    body = (f"Vdd vdd 0 {corner.vdd:.6g}\nIref vc1 0 {current:.6g}\n"
+            + _line("CT", "mid", "vc1", "vdd", "vdd", top)
+            + _line("CB", "vc1", "vc1", "mid", "vdd", bottom)
+            + _line("CO", "out", "vc1", "vdd", "vdd", output) + "Vout out 0 0\n")
+    name = f"clampmirror-{output.width:g}-{corner.name}"
+    data = _output_sweep(name, _header(corner, header), body, corner,
+                         extra={"vsd5": "v(vdd) - v(mid)", "vc1": "v(vc1)"})
+    if data.shape[1] < 6:
+        raise SizingError(f"{name}: sweep.txt holds {data.shape[1]} columns, not 6")
+    vsd = corner.vdd - data[::-1, 0]
+    return vsd, data[::-1, 1], name, {"vsd5": float(data[0, 3]), "vc1": float(data[0, 5])}
+
+
+def precharge(top, bottom, unit, count, capacitor, switches, current, corner, pulse, edge=1e-9,
+              settle=1e-6, header=None):
+    """VC1 minus VC2 once the filter start-up switches have been on for pulse seconds and off again.
+
+    The M5 over M6 composite, fed by current, drives VC1. count units of the string run from
+    VC1 to VC2 in one n-well on VC1, and the cap_cmim capacitor (w x l um) holds VC2, which
+    starts at 0 V. switches is a list of (device, drain, source, bulk, sense): nets are vc1,
+    vc2, n1 to n(count - 1) between units, "well" (VC1) or "vss"; sense "high" puts the gate at
+    VDD while on and 0 V after, "low" the opposite. The gates switch off in edge seconds, and
+    the figure is read settle seconds later.
+    """
+    _check_corner(corner)
+    for device in (top, bottom):
+        _check_table_device(device, corner, -1)
+    _check(corner, unit.model, unit.w, unit.l, 1)
+    if int(count) != count or count < 1:
+        raise ValueError(f"count = {count} of pseudo-resistor units must be a whole number of at least 1")
+    if not switches:
+        raise ValueError("a precharge needs at least one switch")
+    if not pulse > 0 or not edge > 0 or not settle > 0:
+        raise ValueError(f"pulse {pulse} s, edge {edge} s and settle {settle} s must be positive")
+    if not current > 0:
+        raise ValueError(f"clamp current {current} A must be positive")
+    nets = {"vc1", "vc2", *(f"n{index}" for index in range(1, count))}
+    vdd, off = corner.vdd, pulse + edge
+    body = (f"Vdd vdd 0 {vdd:.6g}\nIclamp vc1 0 {current:.6g}\n"
+            + _line("CT", "mid", "vc1", "vdd", "vdd", top)
+            + _line("CB", "vc1", "vc1", "mid", "vdd", bottom)
+            + f"Vhigh high 0 PWL(0 {vdd:.6g} {pulse:.6g} {vdd:.6g} {off:.6g} 0)\n"
+            + f"Vlow low 0 PWL(0 0 {pulse:.6g} 0 {off:.6g} {vdd:.6g})\n"
+            + f"XMC vc2 0 cap_cmim w={capacitor.w:.6g}e-6 l={capacitor.l:.6g}e-6\n")
+    for index in range(count):
+        near = "vc1" if index == 0 else f"n{index}"
+        far = "vc2" if index == count - 1 else f"n{index + 1}"
+        body += _line(f"R{index}", far, near, near, "vc1", unit)
+    for index, (device, drain, source, bulk, sense) in enumerate(switches):
+        if drain not in nets or source not in nets:
+            raise ValueError(f"switch {index} runs from {source!r} to {drain!r}, not between "
+                             "nets of the string")
+        if bulk not in ("well", "vss") or sense not in ("high", "low"):
+            raise ValueError(f"switch {index}: bulk {bulk!r} or sense {sense!r} is not known")
+        _check_table_device(device, corner)
+        body += _line(f"S{index}", drain, sense, source, "vc1" if bulk == "well" else "0", device)
+    body += ".ic v(vc2)=0\n"
+    stop = off + settle
+    control = (f"tran {pulse / 1000:.6g} {stop + settle / 10:.6g}\n"
+               "let residual = v(vc1) - v(vc2)\n"
+               f"meas tran residual find residual at={stop:.6g}\n"
+               f"meas tran vc1 find v(vc1) at={stop:.6g}\n")
+    name = f"precharge-{len(switches)}-{corner.name}"
+
+    # the residual is millivolts left on a node of half a volt, which the default reltol does
+    # not resolve (design review Z14), so the deck runs at two tight tolerances that must agree
+    found = []
+    for reltol in PRECHARGE_RELTOL:
+        deck = _deck(name, _cap_header(corner, header), body + f".options reltol={reltol:g}\n",
+                     control)
+        output, _ = run_deck(deck, name)
+        found.append(figures(output, ["residual", "vc1"], name))
+    moved = abs(found[0]["residual"] - found[-1]["residual"])
+    if moved > PRECHARGE_AGREE:
+        raise SizingError(f"{name}: the residual moved by {moved * 1e3:.3g} mV between reltol "
+                          f"{PRECHARGE_RELTOL[0]:g} and {PRECHARGE_RELTOL[-1]:g}")
+    return found[-1]

@@ -1,7 +1,7 @@
 """runs/sizing.md: the budgets over the locked corners with the chosen sizes."""
 from . import budgets as bud
-from .analysis import PASS_WINDOW
-from .design import CURRENTS, table
+from .analysis import LOW_CLAMP, PASS_WINDOW
+from .design import CURRENTS, PULSE_EDGE, PULSE_WIDTH, table
 from .tables import device_rows
 
 PAPER_DROPOUT_MV = 87.3   # the paper's measured dropout, a 40 nm figure
@@ -18,8 +18,9 @@ def _table(header, rows):
     return lines
 
 
-def render(devices, results, budget_list, fault, provenance, lengths=()):
+def render(devices, results, budget_list, fault, provenance, candidates=None):
     parts = table(devices)
+    candidates = candidates or {}
     by_corner = {result.corner: result for result in results}
     tt = by_corner.get("tt")
     lines = ["# Sizing of the PSR enhancer", "",
@@ -28,7 +29,10 @@ def render(devices, results, budget_list, fault, provenance, lengths=()):
              "the locked limits file (cornerMOSlv and cornerMOShv at the corner's process and "
              "temperature, cornerRES and cornerCAP at its res and cap). The dropout is equation 14 "
              "with VSD7 of equation 15, solved together. The bias current is a simulation of the "
-             "bias core, with equation 9 beside it. "
+             "bias core, with equation 9 beside it. Every mirror current is simulated: the sinks "
+             "from M17 over M18 carrying I_B, and M10 from the M5 over M6 composite carrying the "
+             "clamp's sink current, each at the drain voltage that the clamp leaves it. The filter "
+             "start-up switches are simulated charging MC through a pulse. "
              "Nothing here is an operating point of the block: the schematic does not exist yet.",
              "", "## Budgets", ""]
     rows = []
@@ -40,49 +44,151 @@ def render(devices, results, budget_list, fault, provenance, lengths=()):
                      "met" if budget.met() else "NOT MET"))
     lines += _table(("Budget", "Limit", "Worst", "Corner", "Verdict"), rows)
     lines += ["",
+              "The filter offset is the current into VC2 times the string's resistance, plus what "
+              "the precharge left between VC1 and VC2 (switch conduction), both taken as adding up. "
               "The M8 width rows hold the chosen width against the least width that carries "
               f"{CURRENTS.load_max * 1e6:g} uA plus the control current at the clamp's own dropout "
               "with the gate voltage that M9 and the sink of M7 leave it (so that the loop keeps "
               "regulating), and the greatest width whose leakage at VSG = 0 and VSD = 150 mV stays "
               "under half the control current. "
               "The filter corner limit is the highest first-order corner that still attenuates "
-              f"by the psr_1k row plus {bud.PSR_MARGIN_DB:g} dB at 1 kHz. The filter offset limit, "
-              "the headroom margin and the leakage fraction are the project's own "
-              "(andrailkit.sizing.budgets); the dropout and quiescent-current limits are the "
-              "specification's.", "", "## Figures at each corner", ""]
+              f"by the psr_1k row plus {bud.PSR_MARGIN_DB:g} dB at 1 kHz. The filter offset and "
+              "switch conduction limits, the headroom margin and the leakage fraction are the "
+              "project's own (andrailkit.sizing.budgets); the dropout and quiescent-current limits "
+              "are the specification's.", "", "## Figures at each corner", ""]
     rows = []
     for result in results:
         v = result.values
         rows.append((result.corner, _cell(v["bias"], 1e-6), _cell(v["bias_eq9"], 1e-6),
-                     _cell(v["dropout"], 1e-3),
-                     _cell(v["vsd7"], 1e-3), _cell(v["headroom"], 1e-3),
+                     _cell(v["dropout"], 1e-3), _cell(v["vsd7"], 1e-3),
+                     _cell(v["drain7"], 1e-3), _cell(v["vsink"], 1e-3),
+                     _cell(v["headroom"], 1e-3),
                      _cell(v["width_least"], 1, 4), _cell(v["width_greatest"], 1, 4),
-                     _cell(v["filter_offset"], 1e-3), _cell(v["r_string"], 1e9),
-                     _cell(bud.FILTER_OFFSET_LIMIT / v["r_string"], 1e-15),
-                     _cell(v["filter_corner"]), _cell(sum(v["iq_branches"].values()), 1e-6)))
-    lines += _table(("Corner", "I_B uA", "I_B eq 9 uA", "dropout mV", "VSD7 mV", "headroom mV",
-                     "M8 least um", "M8 greatest um", "filter offset mV", "string GOhm",
-                     "injection for 5 mV, fA", "filter corner Hz", "Iq uA"), rows)
+                     _cell(sum(v["iq_branches"].values()), 1e-6)))
+    lines += _table(("Corner", "I_B uA", "I_B eq 9 uA", "dropout mV", "VSD7 mV", "D7 mV",
+                     "sink knee mV", "headroom mV", "M8 least um", "M8 greatest um", "Iq uA"),
+                    rows)
     ratio = [r.values["bias_eq9"] / r.values["bias"] for r in results]
     eq8 = [abs(r.values["bias_eq8"] / r.values["bias"] - 1) for r in results]
     lines += ["", "I_B is the bias core (M1 over M4, M2 and M3) simulated with its two branch "
               "currents held equal, as the mirrors M15 to M18 hold them, with M2's drain at 0.4 V "
-              "and M3's well on VDD; every other branch current and the budgets use it. Equation 9 "
+              "and M3's well on VDD. Equation 9 "
               f"gives {min(ratio):.2f} to {max(ratio):.2f} times as much: it puts VSG1 at the "
               "threshold of M1 and drops the VSD3/2 of equation 8 from M3's overdrive, and n is "
               "taken where M1 and M2 are no longer deep in weak inversion. Equation 8 with the "
-              f"core's own VSG1 and VSD3 agrees with the simulated I_B within {max(eq8) * 100:.0f} %."]
+              f"core's own VSG1 and VSD3 agrees with the simulated I_B within {max(eq8) * 100:.0f} %. "
+              "The headroom is D7 (VDD minus VSG8 and VSG9 at 500 uA) less the knee of the sink "
+              "M11 over M12, the least drain voltage at which it still carries 95 % of its "
+              "saturation line."]
+
+    lines += ["", "## Mirror currents", "",
+              "Every NMOS mirror is a self-cascode: the gates of a bottom and a top device share "
+              "VBN, the drain of M18, into which the bias core forces I_B. M13 and M14 are read "
+              "at VC1, M11 and M12 at D7, and M15 and M16 at the gate of M1 and M4. M10 mirrors "
+              "the composite M5 over M6, in which M5 works at the small VSD shown, so M10 carries "
+              "more than its aspect ratio gives; it is read at a VSD of VSG8 at 500 uA and at "
+              "no load. M19, a single device with its gate on VBN, is read at VDD, where the bias "
+              "core here holds M3's well.", ""]
+    rows = []
+    for result in results:
+        v = result.values
+        branches = v["iq_branches"]
+        m10_ratio = parts["M10"].aspect / parts["M5"].aspect
+        rows.append((result.corner, _cell(v["bias"], 1e-6), _cell(v["vbn"], 1e-3),
+                     _cell(branches["bias, M1 branch (M15, M16)"], 1e-6),
+                     _cell(branches["M3 well, M19"], 1e-9),
+                     _cell(v["i_clamp"], 1e-6), _cell(v["i_control"], 1e-6),
+                     _cell(v["i_shifter"], 1e-6), _cell(v["i_shifter_idle"], 1e-6),
+                     f"{v['i_shifter'] / v['i_clamp']:.3g} ({m10_ratio:.3g})",
+                     _cell(v["vsd5"], 1e-3), _cell(v["vsg8_idle"], 1e-3), _cell(v["knee10"], 1e-3)))
+    lines += _table(("Corner", "I_B uA", "VBN mV", "M15 uA", "M19 nA", "M13 uA", "M11 uA",
+                     "M10 at 500 uA, uA",
+                     "M10 at 0 uA, uA", "M10 / M13 (S10 / S5)", "VSD5 mV", "VSG8 at 0 uA, mV",
+                     "M10 knee mV"), rows)
+
+    lines += ["", "## Filter node", "",
+              "The precharge pair M29 (sg13_hv_nmos, drain on VC2, substrate on VSS) and M30 "
+              "(sg13_hv_pmos, in the string's n-well on VC1) stands from VC1 to VC2 in place of "
+              "one switch across each unit, so that only M29's drain junction sits on VC2 outside "
+              "the well. An hv NMOS with its gate at VDD conducts at the cold corners, where VC1 is "
+              "low, and an hv PMOS with its gate at 0 V conducts at the hot and fast-PMOS corners, "
+              "where VC1 is high; neither conducts at every corner alone. The n-well of the string "
+              "and of M30 stays on VC1, so its junctions conduct only towards VC1.", "",
+              f"The switch budget assumes this pulse from the filter start-up: once VDD has "
+              f"reached {results[0].values['vdd']:g} V, M29's gate at VDD and M30's gate at "
+              f"0 V for at least {PULSE_WIDTH * 1e6:g} us, then both turned off within "
+              f"{PULSE_EDGE * 1e9:g} ns. The deck starts "
+              "with MC empty, drives VC1 from the M5 over M6 composite with the simulated clamp "
+              "current, and reads VC1 minus VC2 1 us after the switches open, so the charge that "
+              "they inject on turning off is in the figure. A negative residual is VC2 above VC1.",
+              ""]
+    rows = []
+    for result in results:
+        v = result.values
+        rows.append((result.corner, f"{v['vc1']:.3f}", _cell(v["r_string"], 1e9),
+                     _cell(v["junction29"], 1e-15), _cell(v["offset_leak"], 1e-3),
+                     _cell(v["residual"], 1e-3), _cell(v["residual_low_clamp"], 1e-3),
+                     _cell(v["filter_offset"], 1e-3),
+                     _cell(bud.FILTER_OFFSET_LIMIT / v["r_string"], 1e-15),
+                     _cell(v["filter_corner"])))
+    lines += _table(("Corner", "VC1 V", "string GOhm", "M29 junction fA", "leakage offset mV",
+                     "residual mV", f"residual at {LOW_CLAMP * 100:g} % clamp current, mV",
+                     "filter offset mV", "injection for 5 mV, fA", "filter corner Hz"), rows)
+    lines += ["", "M29's gate drive at the end of the pulse is VDD minus VC1, which is VSG5, so it "
+              "falls with the clamp current and not with VDD. The column at "
+              f"{LOW_CLAMP * 100:g} % clamp current shows the precharge with that current cut, "
+              "as a weaker bias core would leave it; it is not a budget."]
     spread = max(r.values["r_string"] for r in results) / min(r.values["r_string"] for r in results)
-    lines += ["", f"The string's resistance spans a factor of {spread:.3g} over the corners. The column "
-              "'injection for 5 mV' is the current into the filter node that would use up the "
-              "offset budget at that corner: at the cold corners it lies far below anything the "
-              "kit models, so there the filter node is set by leakages that no probe here can see "
-              "(see Not modelled)."]
+    lines += ["", f"The string's resistance, with both switches off across it, spans a factor of "
+              f"{spread:.3g} over the corners. The column 'injection for 5 mV' is the current into "
+              "the filter node that would use up the offset budget at that corner: at the cold "
+              "corners it lies far below anything the kit models, so there the filter node is set "
+              "by leakages that no probe here can see (see Not modelled)."]
+    switch = candidates.get("switch")
+    if switch:
+        chosen = parts["M29"].width
+        lines += ["", "### Width of M29", "",
+                  "M29 carries the precharge at the cold corners and puts its junction on VC2, so "
+                  "its width is taken where the worst filter offset over all corners is least. "
+                  "Each candidate is one finger at L = "
+                  f"{parts['M29'].l:g} um, with the other sizes as chosen.", ""]
+        lines += _table(("W29 um", "worst filter offset mV", "at", "worst residual mV", "at", ""),
+                        [(f"{row['w']:g}", _cell(row["offset"], 1e-3), row["offset_corner"],
+                          _cell(row["residual"], 1e-3), row["residual_corner"],
+                          "chosen" if abs(row["w"] - chosen) < 1e-9 else "")
+                         for row in switch])
+
+    worst = {key: max(results, key=lambda r, key=key: abs(r.values[key]))
+             for key in ("offset_lv_m7", "offset_lv_switches", "offset_vdd_well",
+                         "residual_five_pmos")}
+    lines += ["", "### What the filter offset and the precharge rest on", "",
+              "M7, M29 and M30 are thick-oxide devices: the kit's hv PSP parameters carry no "
+              "gate tunnelling (the 7 nm oxide), so the probes give no gate current beyond the "
+              "solver's residue of a few aA. Each alternative, probed at every corner with the "
+              "same string:", ""]
+    lines += _table(("Alternative", "Worst", "Corner"), [
+        ("M7 an sg13_lv_pmos: filter offset (current times resistance; the node would go to a rail)",
+         f"{_cell(worst['offset_lv_m7'].values['offset_lv_m7'], 1e-3)} mV", worst["offset_lv_m7"].corner),
+        ("M29 and M30 as sg13_lv_nmos and sg13_lv_pmos: filter offset",
+         f"{_cell(worst['offset_lv_switches'].values['offset_lv_switches'], 1e-3)} mV",
+         worst["offset_lv_switches"].corner),
+        ("M30 in an n-well of its own on VDD: filter offset",
+         f"{_cell(worst['offset_vdd_well'].values['offset_vdd_well'], 1e-3)} mV",
+         worst["offset_vdd_well"].corner),
+        ("the first table's five sg13_hv_pmos switches of 0.3 / 0.45 um, one across each unit, "
+         "gates at 0 V for the same pulse: VC1 minus VC2",
+         f"{_cell(worst['residual_five_pmos'].values['residual_five_pmos'], 1e-3)} mV",
+         worst["residual_five_pmos"].corner)])
+    five = sorted(results, key=lambda r: -abs(r.values["residual_five_pmos"]))
+    lines += ["", "With the five PMOS switches VC2 is left "
+              + ", ".join(f"{r.values['residual_five_pmos'] * 1e3:.0f} mV below VC1 at {r.corner}"
+                          for r in five[:3]) + "."]
 
     branches = {}
     for result in results:
         for branch, current in result.values["iq_branches"].items():
             branches.setdefault(branch, {})[result.corner] = current
+    lengths = candidates.get("pass")
     if lengths:
         chosen = parts["M8"].l
         lines += ["", "## Length of M8", "",
@@ -99,34 +205,14 @@ def render(devices, results, budget_list, fault, provenance, lengths=()):
                          for row in lengths])
     iq, total = bud.iq_table(branches)
     lines += ["", "## Quiescent current by branch", "",
-              "Each branch at the corner where it is highest; the sum is therefore an upper bound "
-              "on the total at any one corner.", ""]
+              "Each branch at the corner where it is highest, from the simulated mirrors; the sum "
+              "is therefore an upper bound on the total at any one corner. The level shifter is "
+              "taken at 500 uA or at no load, whichever is higher.", ""]
     lines += _table(("Branch", "Corner", "Current uA"),
                     [(branch, corner, _cell(current, 1e-6)) for branch, (corner, current) in iq.items()]
                     + [("sum", "", f"{total * 1e6:.3g} (limit {bud.IQ_LIMIT * 1e6:g})")])
 
-    worst = {key: max(results, key=lambda r: r.values[key])
-             for key in ("offset_lv_m7", "offset_lv_switches", "offset_vdd_well")}
-    lines += ["", "## What the filter offset rests on", "",
-              "M7 and the switches M29 to M33 are sg13_hv_pmos: the kit's hv PSP parameters carry no "
-              "gate tunnelling (the 7 nm oxide), so the probes give no gate current beyond the "
-              "solver's residue of a few aA, which is what the offset column shows. The "
-              "pseudo-resistor units and the switches share one n-well on VC1, so their junctions "
-              "conduct only towards VC1, in parallel with the string. Each alternative, probed at "
-              "every corner with the same string:", ""]
-    lines += _table(("Alternative", "Worst offset mV", "Corner"), [
-        ("M7 an sg13_lv_pmos (current times resistance; the node would go to a rail)", _cell(worst["offset_lv_m7"].values["offset_lv_m7"], 1e-3),
-         worst["offset_lv_m7"].corner),
-        ("switches sg13_lv_pmos", _cell(worst["offset_lv_switches"].values["offset_lv_switches"], 1e-3),
-         worst["offset_lv_switches"].corner),
-        ("switches in their own n-well on VDD",
-         _cell(worst["offset_vdd_well"].values["offset_vdd_well"], 1e-3),
-         worst["offset_vdd_well"].corner)])
-    lines += ["", "The offset is figured at each corner with that corner's string resistance. The "
-              "plan pairs the current with the resistance at -20 C; the highest injected current of "
-              "any corner times the highest string resistance of any corner gives "
-              f"{_cell(max(r.values['injected'] for r in results) * max(r.values['r_string'] for r in results), 1e-3)} mV.",
-              "", "## Fault width", "",
+    lines += ["", "## Fault width", "",
               f"undersized_pass_dropout: at L8 = {parts['M8'].l:g} um, M8 needs at least "
               f"{fault['least']:.4g} um to carry {CURRENTS.load_max * 1e6:g} uA within the "
               f"{bud.DROPOUT_LIMIT * 1e3:g} mV dropout limit at {fault['corner']}; "
@@ -145,10 +231,16 @@ def render(devices, results, budget_list, fault, provenance, lengths=()):
               "- leakage of the cap_cmim dielectric and surface leakage on the filter node: the kit "
               "models neither",
               "- mismatch: every figure is at a process corner with matched devices",
-              "- the M19 branch out of M3's well: the bias core is simulated with M3's well on VDD",
+              "- M19's pull on M3's well: M19's current is simulated with its drain at VDD, and "
+              "the bias core with M3's well on VDD (design review R13, step 4)",
+              "- the bias core's NMOS mirror inside its own loop: I_B is found with the two branch "
+              "currents held equal, and M15's simulated current (column M15) is used only in the "
+              "quiescent-current table",
               "- layout parasitics and the resistance of the wiring",
-              "- the start-up circuits, the compensation network and the load capacitor: they carry "
-              "no DC in the branches above except the start-up devices' leakage, which is counted",
+              "- the pulse generator (M22 to M28 and C2): the switch budget assumes its pulse, "
+              "which the start-up step must deliver; its devices count here only by their "
+              "off-state leakage",
+              "- the compensation network and the load capacitor",
               "", "## Device table", "",
               "Written to xschem/psr_enhancer_sizes.spice with the same sizes; W / L in um, "
               "cap_cmim and rppd as w x l in um.", ""]

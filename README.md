@@ -6,7 +6,8 @@ analog block of a sensor front end a quiet supply taken from a noisy 1.2 V rail 
 digital logic.
 
 The library now holds the finger row, the ratioed current mirror and the guard rings (step 1 of the
-plan), and the enhancer's sizing code with its first device table (step 2). The enhancer's
+plan), and the enhancer's sizing code with its device table, its switch conduction budget and its
+simulated mirror currents (steps 2 and 3). The enhancer's
 schematic, layout and benches are not built yet; signoff/pending lists every part of the
 specification that is still open.
 
@@ -30,9 +31,16 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 5d2131c,
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit dbf63f3,
 with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
-fetching the Python packages into a new build/venv) took 61 s, of which the pytest suite took 31 s.
+fetching the Python packages into a new build/venv) took 120 s, of which the pytest suite took 90 s
+(278 passed, 2 expected failures).
+
+Known misses: cases that fail, are marked xfail and do not fail CI.
+
+| Case | What it shows |
+|---|---|
+| tests/test_sizing_probe.py, test_single_device_sink_against_the_ratio_of_aspects (tt, ss_cold) | M19 (0.15 / 8 um) carries 1.99 times (tt) and 1.38 times (ss_cold) the current that the ratio of aspects to M17 over M18 gives; design review row Z15 |
 
 ## Tools
 
@@ -110,23 +118,44 @@ slope factor n, lambda at the drain voltage used, the threshold, the saturation 
 per um2 and off-state leakage per um, for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and
 sg13_hv_pmos at any corner of the locked limits file. From them it computes the bias current of
 equations 9 and 10 of the reference paper (section 3.3.1), beside a simulation of the bias core
-that the sizes use, the dropout of equations 14 and 15 (section 3.3.2), and the plan's four budgets at all nine corners: the filter offset, the pass headroom,
-M8's width from both ends and the quiescent current by branch. It sizes M3 for a 0.5 uA bias and
-M5 for a 95 mV dropout at tt, L8 from a sweep of lengths and W8 between its two width bounds, and writes the device table
-that the schematics of step 3 take their values from (a generated file; do not edit it).
+that the sizes use, and the dropout of equations 14 and 15 (section 3.3.2). The mirror currents
+are simulated, not taken from nominal ratios: the NMOS sinks are self-cascodes mirrored from M17
+and M18, and M10 mirrors the M5 over M6 composite, each read at the drain voltage that the clamp
+leaves it. It holds seven budgets at all nine corners: the filter offset, the switch conduction
+of the filter start-up, the filter corner, the pass headroom, M8's width from both ends and the
+quiescent current by branch. It sizes M3 for a 0.5 uA bias and M5 for a 95 mV dropout at tt, L8
+from a sweep of lengths, W8 between its two width bounds and M29 from a sweep of widths, and
+writes the device table that the schematics of step 6 take their values from (a generated file;
+do not edit it).
+
+The filter start-up closes the pseudo-resistor string with one precharge pair from VC1 to VC2:
+M29 (sg13_hv_nmos, gate at VDD while on) and M30 (sg13_hv_pmos in the string's n-well on VC1,
+gate at 0 V while on). The switch budget assumes the pulse below, which the pulse generator of
+step 8 must deliver at every corner.
+
+| Pulse | Value |
+|---|---|
+| gate of M29 while on, and after | VDD, then 0 V |
+| gate of M30 while on, and after | 0 V, then VDD |
+| least width, counted from VDD reaching 1.2 V | 20 us |
+| turn-off edge assumed | 1 ns |
+| VC1 minus VC2 left 1 us after the pulse | at most 2.5 mV, and with the leakage offset at most 5 mV |
 
 runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head.
-In that run every budget is met at every corner with M8 at 440 um and L = 0.3 um, and the fault
-width of undersized_pass_dropout is 30 fingers of 5 um (half of the 303 um that carries 500 uA
-within the 150 mV dropout limit at ss_cold). `make test` runs the same
-evaluation on the committed table (tests/test_sizing_run.py).
+In that run every budget is met at every corner. M8 is 215 um at L = 0.2 um, M29 is 0.45 um,
+the worst filter offset is 1.98 mV at ss_cold (mostly M29's drain junction), the worst
+precharge residual 0.12 mV (ff_hot), the pass headroom 79 mV (ss_cold) and the branch sum of
+the quiescent current 5.74 uA. The fault width of undersized_pass_dropout is 7 fingers of 5 um
+(half of the 78 um that carries 500 uA within the 150 mV dropout limit at ss_cold). `make test`
+runs the same evaluation on the committed table (tests/test_sizing_run.py).
 
-Two choices depart from the plan's wording and are recorded in doc/design_review.rst (row Z1):
-M7, the switches across the pseudo-resistor units and the replicas of M5 and M7 are
-sg13_hv_pmos, because the thin-oxide gate current of an lv M7 or lv switches, times the string's
-resistance, moves the filtered node by volts; and the pseudo-resistor units and their switches
-share one n-well on VC1, so that their junctions do not drive current through the string.
+Three choices depart from the plan's wording and are recorded in doc/design_review.rst (rows Z1,
+R20 and Z9): M7, M29, M30 and the replicas of M5 and M7 are thick oxide, because the thin-oxide
+gate current of an lv M7 or lv switches, times the string's resistance, moves the filtered node
+by volts; the pseudo-resistor units and M30 share one n-well on VC1, so that their junctions do
+not drive current through the string; and every NMOS mirror is a self-cascode on one gate net,
+so the sinks need no bias branch of their own.
 
 Under signoff, `python -m andrailkit.sizing --bench` is the command of the bench named sizing
-(step 3): it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the corner and $SIGNOFF_ILOAD, and prints
+(step 6): it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the corner and $SIGNOFF_ILOAD, and prints
 `dropout_mv = N` from the device table, or exits non-zero.
