@@ -31,9 +31,9 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit dbf63f3,
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 8946da5,
 with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
-fetching the Python packages into a new build/venv) took 120 s, of which the pytest suite took 90 s
+fetching the Python packages into a new build/venv) took 173 s, of which the pytest suite took 130 s
 (278 passed, 2 expected failures).
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
