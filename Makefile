@@ -7,7 +7,9 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
-CELLS := nmos_mirror_1to4 pmos_mirror_1to2
+CELLS := nmos_mirror_1to4 pmos_mirror_1to2 \
+  nmos_mirror_w0p645_l0p24 nmos_mirror_w0p30_l0p515 nmos_mirror_w1p00_l0p18 \
+  pmos_mirror_w0p645_l0p24 pmos_mirror_w0p30_l0p515 pmos_mirror_w1p00_l0p18
 CONFIGS := primitives
 BENCH ?= nmos_mirror
 CONFIG ?= primitives

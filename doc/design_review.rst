@@ -177,6 +177,36 @@ These were found by the pytest suite and by the planted runs while the primitive
      - The corner is snapped and the size kept.
      - tests/test_tech.py, test_square_keeps_its_size_off_grid
 
+Findings from a draw of random mirror sizes (step 1)
+----------------------------------------------------
+
+A draw of 15 random mirror sizes, each run through signoff's DRC in a scratch configuration, left 7 cells with DRC errors while LVS passed on all. The three causes below were reduced to their smallest cases on 1:1 ringed mirrors with 2 diode fingers. Each smallest case, and the same size for sg13_lv_pmos in an n-well ring, is now a sample cell whose DRC and LVS signoff runs in CI; each failed its named rule when drawn by the code before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P9
+     - Cnt.b: sg13_lv_nmos, W 0.645 um, L 0.24 um left two diffusion contacts 0.175 um apart (W 0.65 um passed). With W an odd number of grid steps the contact column's centre falls between grid points, and each contact's corner was rounded on its own to the nearest point with ties to even, so neighbours could round in opposite directions.
+     - medium
+     - The lowest contact of a column is placed by rounding down once, and the others follow at the exact pitch. A square's corner is always rounded down, and the canvas refuses a box with an edge off the 5 nm grid, so a coordinate rounded edge by edge raises instead of drawing. Guard ring contacts are placed in whole grid steps as well.
+     - Sample cells nmos_mirror_w0p645_l0p24 and pmos_mirror_w0p645_l0p24; tests/test_tech.py, test_box_off_the_grid_is_refused; tests/test_rings.py, test_side_positions_are_on_the_grid_and_even
+   * - P10
+     - M2.c1: sg13_lv_nmos, W 0.30 um, L 0.515 um left 0.045 um of Metal2 beyond a gate's Via1 (L 0.51 um passed). With L an odd number of grid steps the gate's middle lies between grid points; the via was rounded from that middle while the end of its Metal2 track was rounded separately from the same middle plus the endcap.
+     - medium
+     - The gate contact, its poly head, pad and via are centred on the grid point just left of the gate's middle, and the track ends are taken from that point.
+     - Sample cells nmos_mirror_w0p30_l0p515 and pmos_mirror_w0p30_l0p515; tests/test_fingers.py, test_odd_grid_and_short_sizes_draw
+   * - P11
+     - M1.b: sg13_lv_nmos, W 1.0 um, L 0.18 um had 16 Metal1 spaces of 0.175 um, and every L from 0.13 to 0.23 um failed (0.24 um passed). The gate contact sat 0.25 um above the diffusion, which puts the bottom of its 0.31 um Metal1 pad 0.175 um above the top of the strips' Metal1. At L of 0.24 um and more the two are far enough apart sideways that the corner-to-corner space is 0.18 um or more.
+     - medium
+     - The gate contact sits M1.b + pad / 2 - Cnt.a / 2 = 0.255 um above the diffusion, so the pad clears the strips' Metal1 by M1.b at any L.
+     - Sample cells nmos_mirror_w1p00_l0p18 and pmos_mirror_w1p00_l0p18
+
 Findings while writing the sizing code (step 2)
 -----------------------------------------------
 

@@ -78,6 +78,18 @@ def test_fingers_follow_the_pattern(layout, read_back, device, pattern):
         assert dummy.gate.to_dbox().to_itype(written.dbu) == channel.bbox()
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+@pytest.mark.parametrize("w, l", [(0.645, 0.24), (0.30, 0.515), (1.0, 0.18), (0.305, 0.135), (3.335, 0.13)])
+def test_odd_grid_and_short_sizes_draw(layout, read_back, device, w, l):
+    # the canvas refuses an off-grid edge, so a row that draws at all was rounded once
+    pattern = "DAABBBBD"
+    primitive = row(layout, pattern, device, w, l)
+    written = read_back(layout)
+    assert_same_bbox(written, primitive)
+    assert read_gates(written, primitive) == pattern
+    assert read_pattern(written, primitive, DRAINS) == pattern
+
+
 def test_swapped_roles_mirror_each_other(layout):
     left = row(layout, "DAABBBBD", name="left")
     right = row(layout, "DBBBBAAD", name="right")
@@ -108,8 +120,13 @@ def test_implant_and_well_cover_the_activ(layout, read_back, device, implant):
     ("pattern", dict(pattern="")),
     ("pattern", dict(pattern="DAD")),
     ("w", dict(w=0.25)),
+    ("w", dict(w=0.295)),
+    ("l", dict(l=0.125)),
+    ("w, l", dict(w=0.6425)),
+    ("w, l", dict(l=0.2425)),
 ], ids=["unknown-device", "l-below-gat-a", "no-dummy-ends", "no-dummy-right", "no-dummy-left",
-        "zero-fingers", "run-ends-on-drain", "w-holds-no-contact"])
+        "zero-fingers", "run-ends-on-drain", "w-holds-no-contact", "w-one-step-short",
+        "l-one-step-short", "w-off-grid", "l-off-grid"])
 def test_bad_parameter_draws_nothing(layout, parameter, change):
     arguments = dict(device=NMOS, w=1.0, l=0.5, pattern="DAABBAAD")
     arguments.update(change)

@@ -2,8 +2,8 @@ import klayout.db as db
 import pytest
 
 from andrailkit.layout import Box, guard_ring
-from andrailkit.layout.rings import CLEARANCE
-from andrailkit.layout.tech import RULES, on_grid
+from andrailkit.layout.rings import CLEARANCE, side_positions
+from andrailkit.layout.tech import GRID, RULES, on_grid
 
 from conftest import assert_same_bbox
 
@@ -120,3 +120,14 @@ def test_off_grid_around_keeps_its_clearance(layout, read_back):
     written = read_back(layout)
     hole = only_hole(written.region("ring", "Activ"))
     assert (written.to_region(around.grown(CLEARANCE)) - db.Region(hole)).is_empty()
+
+
+@pytest.mark.parametrize("start, stop", [(0.2, 3.205), (-1.0, 0.0), (0.0, 0.34), (0.1, 7.775), (-2.97, 29.665)])
+def test_side_positions_are_on_the_grid_and_even(start, stop):
+    pitch = RULES["Cnt.a"] + RULES["Cnt.b"]
+    positions = side_positions(start, stop, pitch)
+    assert positions[0] == pytest.approx(start) and positions[-1] == pytest.approx(stop)
+    assert all(on_grid(x) for x in positions)
+    steps = [round((b - a) / GRID) for a, b in zip(positions, positions[1:])]
+    assert min(steps) >= round(pitch / GRID)
+    assert max(steps) - min(steps) <= 1

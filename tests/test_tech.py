@@ -2,7 +2,7 @@ import pytest
 
 from andrailkit.layout.primitive import Box
 from andrailkit.layout.tech import (DBU, DEVICES, GRID, LAYERS, PIN_LAYERS, RULES, TEXT_LAYERS,
-                                    on_grid, snap, to_dbu)
+                                    on_grid, snap, snap_down, to_dbu)
 
 AREA_RULES = {"M1.d", "Mn.d"}
 
@@ -90,3 +90,23 @@ def test_square_keeps_its_size_off_grid(x, y):
     assert box.height == pytest.approx(RULES["Cnt.a"], abs=1e-9)
     assert on_grid(box.left) and on_grid(box.bottom)
     assert abs(box.center[0] - x) <= GRID and abs(box.center[1] - y) <= GRID
+
+
+@pytest.mark.parametrize("edges", [(0.0025, 0.0, 1.0, 1.0), (0.0, 0.0, 1.0, 0.9975)])
+def test_box_off_the_grid_is_refused(edges):
+    import klayout.db as db
+    from andrailkit.layout.primitive import Canvas
+
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("box")
+    with pytest.raises(ValueError, match="off the 0.005 um grid"):
+        Canvas(layout, cell).box("Metal1", *edges)
+    assert cell.is_empty()
+
+
+def test_snap_down():
+    assert snap_down(0.1475) == pytest.approx(0.145, abs=1e-9)
+    assert snap_down(0.15) == pytest.approx(0.15, abs=1e-9)
+    assert snap_down(0.1499999999) == pytest.approx(0.15, abs=1e-9)
+    assert snap_down(-0.0025) == pytest.approx(-0.005, abs=1e-9)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .primitive import Box, Canvas, Dummy, Port, Primitive, cell_bbox
-from .tech import DEVICES, RULES, on_grid, snap
+from .tech import DEVICES, GRID, RULES, on_grid, snap, snap_down
 
 DUMMY = "D"
 
@@ -11,7 +11,8 @@ PAD = 0.31                # metal1 pad over a gate contact, meets M1.d
 HEAD = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
 TRACK = 0.26              # metal2 tracks and metal3 jumpers
 LEVEL = 0.50              # pitch of gate levels and of tracks
-GATE_CONTACT_GAP = 0.25   # activ edge to gate contact, above Cnt.e
+# activ edge to gate contact: the pad above then clears the strips' metal1 by M1.b, which binds at short L
+GATE_CONTACT_GAP = round(RULES["M1.b"] + PAD / 2 - RULES["Cnt.a"] / 2, 6)
 TRACK_GAP = 0.80          # activ edge to the first source/drain track
 JUMPER_GAP = 0.40         # activ edge to the first metal3 jumper
 MIN_TRACK = 0.60          # metal2 track length, meets Mn.d
@@ -33,7 +34,7 @@ def check_row(device, w, l, pattern, devices, dummy_net):
     if device not in DEVICES:
         raise ValueError(f"device: unknown device {device!r}, expected one of {sorted(DEVICES)}")
     if not on_grid(w) or not on_grid(l):
-        raise ValueError(f"w, l: {w} and {l} um must lie on the {0.005} um grid")
+        raise ValueError(f"w, l: {w} and {l} um must lie on the {GRID} um grid")
     if l < RULES["Gat.a"]:
         raise ValueError(f"l: {l} um is below Gat.a ({RULES['Gat.a']} um)")
     least_w = snap(RULES["Cnt.a"] + 2 * RULES["Cnt.c"])
@@ -97,6 +98,15 @@ def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
     def strip_x(index):
         return snap(gate_left(index) - RULES["Cnt.f"] - RULES["Cnt.a"] / 2)
 
+    def gate_center(index):
+        # an odd number of grid steps in L puts the middle between grid points; the contact goes left
+        return snap_down(gate_left(index) + l / 2)
+
+    def gate_head(index, y):
+        left, center = gate_left(index), gate_center(index)
+        canvas.box("GatPoly", min(left, center - HEAD / 2), y - HEAD / 2,
+                   max(left + l, center + HEAD / 2), y + HEAD / 2)
+
     # diffusion, implant and well
     activ = canvas.box("Activ", 0, 0, width, w)
     if DEVICES[device]["type"] == "p":
@@ -123,11 +133,11 @@ def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
     gate_vias = {net: [] for net in gate_nets}
     for index, letter in enumerate(pattern):
         left = gate_left(index)
-        center = left + l / 2
+        center = gate_center(index)
         if letter == DUMMY:
             y = -GATE_CONTACT_GAP - RULES["Cnt.a"] / 2
             poly = canvas.box("GatPoly", left, y - HEAD / 2, left + l, w + RULES["Gat.c"])
-            canvas.box("GatPoly", center - max(l, HEAD) / 2, y - HEAD / 2, center + max(l, HEAD) / 2, y + HEAD / 2)
+            gate_head(index, y)
             canvas.square("Cont", center, y, RULES["Cnt.a"])
             canvas.box("Metal1", strip_x(index) - STRIP / 2, y - PAD / 2, strip_x(index + 1) + STRIP / 2, y + PAD / 2)
             dummies.append(Dummy(index, Box(poly.left, 0, poly.right, w)))
@@ -135,7 +145,7 @@ def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
         net = devices[letter].gate
         y = gate_y[net]
         canvas.box("GatPoly", left, -RULES["Gat.c"], left + l, y + HEAD / 2)
-        canvas.box("GatPoly", center - max(l, HEAD) / 2, y - HEAD / 2, center + max(l, HEAD) / 2, y + HEAD / 2)
+        gate_head(index, y)
         canvas.square("Cont", center, y, RULES["Cnt.a"])
         canvas.square("Metal1", center, y, PAD)
         canvas.square("Via1", center, y, RULES["V1.a"])
@@ -143,9 +153,10 @@ def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
 
     # diffusion strips
     strip_vias = {net: [] for net in track_nets}
+    column = contacts * RULES["Cnt.a"] + (contacts - 1) * RULES["Cnt.b"]
+    first = snap_down((w - column) / 2) + RULES["Cnt.a"] / 2
     for index, net in enumerate(nets):
         x = strip_x(index)
-        first = (w - (contacts - 1) * contact_pitch) / 2
         for k in range(contacts):
             canvas.square("Cont", x, first + k * contact_pitch, RULES["Cnt.a"])
         y = track_y[net]
@@ -166,8 +177,8 @@ def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
         reach = RULES["V1.a"] / 2 + RULES["Mn.c1"]
         left, right = min(xs) - reach, max(xs) + reach
         if right - left < MIN_TRACK:
-            middle = (left + right) / 2
-            left, right = middle - MIN_TRACK / 2, middle + MIN_TRACK / 2
+            left = snap_down((left + right - MIN_TRACK) / 2)
+            right = left + MIN_TRACK
         track = canvas.box("Metal2", left, y - TRACK / 2, right, y + TRACK / 2)
         ports.append(Port(net, "Metal2", track))
     for net, x in jumper_x.items():

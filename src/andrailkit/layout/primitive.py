@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .tech import LAYERS, PIN_LAYERS, TEXT_LAYERS, snap
+from .tech import GRID, LAYERS, PIN_LAYERS, TEXT_LAYERS, on_grid, snap, snap_down
 
 
 @dataclass(frozen=True)
@@ -99,15 +99,20 @@ class Canvas:
         return self.layout.layer(number, datatype)
 
     def box(self, name, left, bottom, right, top):
-        box = Box(snap(left), snap(bottom), snap(right), snap(top))
+        # edges rounded one by one can close a space by a grid step, so callers round once and pass grid values
+        edges = (left, bottom, right, top)
+        if not all(on_grid(edge) for edge in edges):
+            raise ValueError(f"{self.cell.name}: {name} box {edges} is off the {GRID} um grid")
+        box = Box(*(snap(edge) for edge in edges))
         if box.width <= 0 or box.height <= 0:
             raise ValueError(f"{self.cell.name}: empty {name} box {box}")
         self.cell.shapes(self.layer(name)).insert(box.to_dbox())
         return box
 
     def square(self, name, x, y, size):
-        # snap the corner, not each edge, so an off-grid centre keeps the size (a 0.165 um cut is a ContBar)
-        left, bottom = snap(x - size / 2), snap(y - size / 2)
+        # round the corner down, not each edge, so an off-grid centre keeps the size (a 0.165 um cut is a
+        # ContBar) and centres with the same offset from the grid move alike
+        left, bottom = snap_down(x - size / 2), snap_down(y - size / 2)
         return self.box(name, left, bottom, left + size, bottom + size)
 
     def label(self, metal, net, box):

@@ -1,7 +1,7 @@
-from .primitive import Box, Canvas, Port, Primitive, Ring, cell_bbox
 import math
 
-from .tech import GRID, RULES, on_grid
+from .primitive import Box, Canvas, Port, Primitive, Ring, cell_bbox
+from .tech import GRID, RULES, on_grid, snap_down
 
 RING_WIDTH = 0.40
 CLEARANCE = 0.60
@@ -9,16 +9,17 @@ KINDS = {"p": "p+ substrate ring", "n": "n-well ring"}
 
 
 def side_positions(start, stop, pitch):
-    """Contact centres from start to stop inclusive, evenly spread, no closer than pitch."""
-    gaps = max(1, int((stop - start) / pitch + 1e-9))
-    step = (stop - start) / gaps
-    return [start + k * step for k in range(gaps + 1)]
+    """Contact centres from start to stop inclusive on the grid, evenly spread, no closer than pitch."""
+    steps = round((stop - start) / GRID)
+    least = round(pitch / GRID)
+    gaps = max(1, steps // least)
+    return [round(start + (k * steps // gaps) * GRID, 6) for k in range(gaps + 1)]
 
 
 def ring_contacts(outer, width):
-    """Contact centres along the centre line of a ring."""
-    pitch = RULES["Cnt.a"] + RULES["Cnt.b"] + 2 * 0.005
-    half = width / 2
+    """Contact centres along the centre line of a ring, on the grid."""
+    pitch = RULES["Cnt.a"] + RULES["Cnt.b"]
+    half = snap_down(width / 2)
     left, right = outer.left + half, outer.right - half
     bottom, top = outer.bottom + half, outer.top - half
     points = []

@@ -5,6 +5,8 @@ technology). Rule values are in um and carry the kit's rule names, as the
 KLayout DRC deck reports them.
 """
 
+import math
+
 GRID = 0.005
 DBU = 0.001
 
@@ -90,6 +92,11 @@ DEVICES = {
 def snap(value):
     """Round a length in um to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 6)
+
+
+def snap_down(value):
+    """Round a length in um down to the manufacturing grid (a hair of float error is forgiven)."""
+    return round(math.floor(value / GRID + 1e-6) * GRID, 6)
 
 
 def on_grid(value):
