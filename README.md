@@ -6,9 +6,9 @@ analog block of a sensor front end a quiet supply taken from a noisy 1.2 V rail 
 digital logic.
 
 The library now holds the finger row, the ratioed current mirror and the guard rings (step 1 of the
-plan), and the enhancer's sizing code with its device table, its switch conduction budget and its
-simulated mirror currents (steps 2 and 3). The enhancer's
-schematic, layout and benches are not built yet; signoff/pending lists every part of the
+plan), drawn clean over the sizes of a sweep of W and L, and the enhancer's sizing code with its
+device table, its switch conduction budget and its simulated mirror currents (steps 2 and 3). The
+enhancer's schematic, layout and benches are not built yet; signoff/pending lists every part of the
 specification that is still open.
 
 ## Set-up and main job
@@ -31,10 +31,10 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 8946da5,
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 04496c5,
 with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
-fetching the Python packages into a new build/venv) took 173 s, of which the pytest suite took 130 s
-(278 passed, 2 expected failures).
+fetching the Python packages into a new build/venv) took 161 s, of which the pytest suite took 123 s
+(336 passed, 2 expected failures).
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
 
@@ -60,11 +60,11 @@ Every recipe exports `PDK=ihp-sg13g2`, because the machine's default kit is anot
 
 ## Primitives
 
-| Primitive | Function | Returns |
-|---|---|---|
-| finger row | `andrailkit.layout.finger_row` | unit fingers of one device type on shared diffusion, assigned by a pattern such as "DAABBAAD" |
-| mirror | `andrailkit.layout.mirror` | a 1:N mirror on one finger row, diode fingers in the middle, a dummy at each end |
-| guard ring | `andrailkit.layout.guard_ring` | a closed p+ substrate ring or n-well ring around any box |
+| Primitive | Function | Returns | Drawn clean in the size sweep |
+|---|---|---|---|
+| finger row | `andrailkit.layout.finger_row` | unit fingers of one device type on shared diffusion, assigned by a pattern such as "DAABBAAD" | W 0.30 to 9.905 um, L 0.13 to 9.965 um, sg13_lv_nmos and sg13_lv_pmos |
+| mirror | `andrailkit.layout.mirror` | a 1:N mirror on one finger row, diode fingers in the middle, a dummy at each end | the same W and L, ratios 1 to 8, 2 diode fingers |
+| guard ring | `andrailkit.layout.guard_ring` | a closed p+ substrate ring or n-well ring around any box | the default width of 0.40 um around every row of the sweep |
 
 Each returns a `Primitive`: the cell, its bounding box in um, its ports (net, layer, box), the rings
 and the dummies it drew. Bad parameters raise `ValueError` naming the parameter before anything is
@@ -79,23 +79,58 @@ the strips on either side, which carry the dummy net.
 The n-well ring's N+ diffusion is Activ outside pSD, as the kit's ntap1 PCell draws it. nSD (7/0) is
 not drawn, because the kit's LVS deck excludes MOS devices that lie under drawn nSD.
 
+Every coordinate is rounded once to the 5 nm grid, and the canvas refuses a box with an edge off
+the grid. Where L is an odd number of grid steps, a gate's contact, poly head, pad and via are
+centred on the grid point just left of the gate's middle. Gate contacts sit 0.255 um from the
+diffusion, so that the Metal1 pad clears the strips' Metal1 by M1.b at short L. The finger row
+refuses W below 0.30 um (one contact with its Cnt.c enclosure), L below 0.13 um (Gat.a) and any W
+or L off the grid.
+
+### Size sweep
+
+The ranges in the table above come from a sweep of 2564 cells drawn by commit 04496c5, each a
+sample-style cell (a row inside its guard ring, with the rail tied to the ring and the ports
+labelled on Metal2) with a SPICE netlist written beside it. They were run through
+`signoff run CONFIG --only drc,lvs` in a scratch configuration outside the repository, which
+included the locked limits file of the primitives. The sweep is not part of CI; the six repair
+cells below keep the three causes it was made for under DRC and LVS in CI.
+
+| Set | Cells | Devices | W (um) | L (um) | Rows |
+|---|---|---|---|---|---|
+| every width | 964 | both | 0.30 to 1.50 in 5 nm steps | 0.13 and 0.515 | 1:1 mirrors |
+| every length | 1100 | both | 0.645 and 1.0 | 0.13 to 1.50 in 5 nm steps | 1:1 mirrors |
+| random mirrors | 300 | both | 0.30 to 9.905 | 0.14 to 9.965 | ratios 1 to 8, seed 7 |
+| random two-gate rows | 200 | both | 0.325 to 9.725 | 0.14 to 5.0 | DAABBD, DAABBAAD and DBBAAAABBD with separate gates and drains, seed 11 |
+
+Every cell passed DRC and LVS. Above 1.5 um of W or L the sizes were drawn at random, not one by
+one, and a ring width other than 0.40 um was not swept.
+
 ## Sample cells
 
 | Cell | Device | Unit W / L (um) | Pattern | Ring | Size (um) | Ports |
 |---|---|---|---|---|---|---|
-| nmos_mirror_1to4 | sg13_lv_nmos | 1.0 / 2.0 | DBBBBAABBBBD | p+ to VSS | 31.465 x 5.49 | IN, OUT, VSS |
-| pmos_mirror_1to2 | sg13_lv_pmos | 2.0 / 0.5 | DBBAABBD | n-well to VDD | 10.675 x 6.91 | IN, OUT, VDD |
+| nmos_mirror_1to4 | sg13_lv_nmos | 1.0 / 2.0 | DBBBBAABBBBD | p+ to VSS | 31.465 x 5.495 | IN, OUT, VSS |
+| pmos_mirror_1to2 | sg13_lv_pmos | 2.0 / 0.5 | DBBAABBD | n-well to VDD | 10.675 x 6.915 | IN, OUT, VDD |
+| nmos_mirror_w0p645_l0p24 | sg13_lv_nmos | 0.645 / 0.24 | DBBAAD | p+ to VSS | 6.625 x 5.14 | IN, OUT, VSS |
+| nmos_mirror_w0p30_l0p515 | sg13_lv_nmos | 0.30 / 0.515 | DBBAAD | p+ to VSS | 8.275 x 4.795 | IN, OUT, VSS |
+| nmos_mirror_w1p00_l0p18 | sg13_lv_nmos | 1.0 / 0.18 | DBBAAD | p+ to VSS | 6.265 x 5.495 | IN, OUT, VSS |
+| pmos_mirror_w0p645_l0p24 | sg13_lv_pmos | 0.645 / 0.24 | DBBAAD | n-well to VDD | 7.355 x 5.56 | IN, OUT, VDD |
+| pmos_mirror_w0p30_l0p515 | sg13_lv_pmos | 0.30 / 0.515 | DBBAAD | n-well to VDD | 9.005 x 5.215 | IN, OUT, VDD |
+| pmos_mirror_w1p00_l0p18 | sg13_lv_pmos | 1.0 / 0.18 | DBBAAD | n-well to VDD | 6.995 x 5.915 | IN, OUT, VDD |
 
 A is the diode, B the output. The sizes are the bounding boxes written by `make gds` at commit
-d83f95c. The schematics in xschem/ are drawn apart from the layout. Ports are
-labelled on Metal2 in the top cell.
+04496c5. The schematics in xschem/ are drawn apart from the layout. Ports are
+labelled on Metal2 in the top cell. The six 1:1 mirrors are the smallest sizes that broke Cnt.b
+(W an odd number of grid steps), M2.c1 (L an odd number of grid steps) and M1.b (L below 0.24 um)
+before the grid repair, each failing its rule when drawn by the code before it (design review,
+rows P9 to P11).
 
 ## Sign-off of the primitives
 
-signoff/primitives.toml runs drc, lvs and pex on both sample cells, a ratio-error bench on each
-mirror at the three corners of the locked limits file, and the four planted faults of this step.
-The table below is from `make all` at commit d83f95c, which ended in SIGNOFF PASS with the four
-faults caught.
+signoff/primitives.toml runs drc, lvs and pex on the eight sample cells, a ratio-error bench on
+the two first mirrors at the three corners of the locked limits file, and the four planted faults
+of this step. The six repair cells have no bench. The table below is from the `make all` of the
+CI run at commit 04496c5, which ended in SIGNOFF PASS with the four faults caught.
 
 | Row | Limit | Worst value | Corner |
 |---|---|---|---|
