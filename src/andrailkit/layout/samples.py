@@ -14,11 +14,11 @@ SAMPLES = {
 }
 
 # 1:1 sizes that once broke Cnt.b (odd-grid W), M2.c1 (odd-grid L) and M1.b (short L)
-for kind, rail, ring in (("nmos", "VSS", "p"), ("pmos", "VDD", "n")):
-    for size, w, l in (("w0p645_l0p24", 0.645, 0.24), ("w0p30_l0p515", 0.30, 0.515),
-                       ("w1p00_l0p18", 1.0, 0.18)):
-        SAMPLES[f"{kind}_mirror_{size}"] = dict(device=f"sg13_lv_{kind}", w=w, l=l, ratio=1,
-                                                nets=("IN", "OUT", rail), ring=ring)
+SAMPLES.update({
+    f"{kind}_mirror_{size}": dict(device=f"sg13_lv_{kind}", w=w, l=l, ratio=1, nets=("IN", "OUT", rail), ring=ring)
+    for kind, rail, ring in (("nmos", "VSS", "p"), ("pmos", "VDD", "n"))
+    for size, w, l in (("w0p645_l0p24", 0.645, 0.24), ("w0p30_l0p515", 0.30, 0.515), ("w1p00_l0p18", 1.0, 0.18))
+})
 
 
 def ringed_mirror(layout, name, device, w, l, ratio, nets, ring):
