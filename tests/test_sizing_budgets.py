@@ -85,9 +85,9 @@ def test_total_offset_refuses_a_residual_that_is_no_number():
         bud.filter_total_offset(2e-15, 1e12, float("nan"))
 
 
-def switch_row(width, offset, residual=1e-4):
+def switch_row(width, offset, residual=1e-4, starved=1e-3):
     return {"w": width, "offset": offset, "offset_corner": "ss_cold", "residual": residual,
-            "residual_corner": "ss_cold"}
+            "residual_corner": "ss_cold", "starved": starved, "starved_corner": "ss_cold"}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -96,6 +96,22 @@ def test_switch_width_takes_the_least_worst_offset_in_either_order(order):
     rows = [switch_row(0.3, 3.1e-3, residual=1e-3), switch_row(0.45, 2.9e-3),
             switch_row(0.6, 3.0e-3)][::order]
     assert switch_width(rows)["w"] == 0.45
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_width_skips_a_width_whose_starved_precharge_misses_in_either_order(order):
+    from andrailkit.sizing.analysis import switch_width
+    limit = bud.SWITCH_RESIDUAL_LIMIT
+    rows = [switch_row(0.6, 2.9e-3, starved=limit * 1.001), switch_row(0.8, 3.4e-3, starved=limit),
+            switch_row(1.0, 3.1e-3, starved=limit * 1.5)][::order]
+    assert switch_width(rows)["w"] == 0.8
+
+
+def test_switch_width_without_a_robust_width_takes_the_least_offset():
+    from andrailkit.sizing.analysis import switch_width
+    limit = bud.SWITCH_RESIDUAL_LIMIT
+    rows = [switch_row(0.6, 2.9e-3, starved=2 * limit), switch_row(0.8, 3.4e-3, starved=3 * limit)]
+    assert switch_width(rows)["w"] == 0.6
 
 
 def test_switch_width_needs_a_candidate():

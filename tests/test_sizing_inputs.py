@@ -144,9 +144,9 @@ def test_an_unset_pdk_root_fails(monkeypatch):
 
 
 def precharge_parts():
-    from andrailkit.sizing.design import table
+    from andrailkit.sizing.design import M19_OPTION, table
     from andrailkit.sizing.tables import read_sizes
-    return table(read_sizes())
+    return table(read_sizes() + (M19_OPTION,))
 
 
 @pytest.mark.parametrize("change, message", [

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from andrailkit.sizing import analysis, kit, probe
-from andrailkit.sizing.design import table
+from andrailkit.sizing.design import M19_OPTION, table
 from andrailkit.sizing.ngspice import figures, run_deck
 from andrailkit.sizing.tables import read_sizes
 
@@ -157,19 +157,21 @@ def test_bias_core_refuses_an_nmos():
 
 def test_settling_of_the_precharge_against_on_conductance_over_mc():
     # the tail of the precharge decays as exp(-t g / C), with g the switch's conductance at
-    # VC2 close to VC1 and C the capacitance of MC; a narrow M29 alone keeps the tail slow
+    # VC2 close to VC1 and C the capacitance of MC; a narrow M29 alone keeps the tail slow.
+    # The two pulses lie in the tail for MC of 52 by 52 um (16 and 32 us; 8 and 16 us held
+    # for the 37 by 37 um of step 3, and gave 1.44 times g / C with the larger MC)
     parts = table(read_sizes())
     ss_cold = kit.corner_named("ss_cold")
     narrow = analysis.replace(parts["M29"], w=0.3, ng=1)
     switch = [(narrow, "vc2", "vc1", "vss", "high")]
     early, late = (probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"], switch,
-                                   1e-6, ss_cold, pulse) for pulse in (8e-6, 16e-6))
+                                   1e-6, ss_cold, pulse) for pulse in (16e-6, 32e-6))
     assert late["residual"] > 1e-3
     vc1 = late["vc1"]
     conductance = probe.drain_current(narrow.model, narrow.w, narrow.l, ss_cold, ss_cold.vdd - vc1,
                                       0.005, vsb=vc1) / 0.005
     capacitance = probe.cmim_capacitance(parts["MC"].w, parts["MC"].l, ss_cold)
-    rate = math.log(early["residual"] / late["residual"]) / 8e-6
+    rate = math.log(early["residual"] / late["residual"]) / 16e-6
     assert rate == pytest.approx(conductance / capacitance, rel=0.3)
 
 
@@ -201,10 +203,13 @@ def test_sink_mirror_against_the_ratio_of_composite_aspects(corner):
     assert float(np.interp(0.6, volts, amps)) == pytest.approx(1e-6 * ratio, rel=0.25)
 
 
-# Listed miss (README, "Known misses"): M19 is 0.15 um wide and 8 um long, and at the bias
+# Listed miss (README, "Known misses"): M19, left out of the table in step 4 but kept as the
+# paper's option (design.M19_OPTION), is 0.15 um wide and 8 um long, and at the bias
 # current its gate sits in weak inversion, where the kit's model gives such a device more current
 # per square than M17 and M18; the sink read 1.99 times the ratio of aspects at tt and 1.38 times
-# at ss_cold when this case was written. The single-device deck itself is checked in the next test.
+# at ss_cold when this case was written, and 1.66 and 0.84 times against the step-4 reference
+# (M17 4 / 4, M18 16 / 4 um), so ss_cold now passes. The single-device deck itself is checked in
+# the next test.
 @pytest.mark.xfail(reason="listed miss: M19's current per square is not that of the reference",
                    strict=False)
 @pytest.mark.parametrize("corner", ["tt", "ss_cold"])
@@ -212,9 +217,9 @@ def test_single_device_sink_against_the_ratio_of_aspects(corner):
     # M19 alone against the M17 over M18 composite, as in the test above, read at VDD
     parts = table(read_sizes())
     spec = kit.corner_named(corner)
-    volts, amps, run, vbn = probe.sink_mirror((parts["M17"], parts["M18"]), (parts["M19"],), 1e-6,
+    volts, amps, run, vbn = probe.sink_mirror((parts["M17"], parts["M18"]), (M19_OPTION,), 1e-6,
                                               spec)
-    ratio = parts["M19"].aspect / analysis.composite_aspect(parts["M17"], parts["M18"])
+    ratio = M19_OPTION.aspect / analysis.composite_aspect(parts["M17"], parts["M18"])
     assert float(np.interp(spec.vdd, volts, amps)) == pytest.approx(1e-6 * ratio, rel=0.25)
 
 
@@ -224,7 +229,7 @@ def test_single_device_sink_against_the_device_alone_at_vbn(corner):
     # drain at VDD carries what the mirror deck reads at VDD
     parts = table(read_sizes())
     spec = kit.corner_named(corner)
-    m19 = parts["M19"]
+    m19 = M19_OPTION
     volts, amps, run, vbn = probe.sink_mirror((parts["M17"], parts["M18"]), (m19,), 1e-6, spec)
     alone = probe.drain_current(m19.model, m19.w, m19.l, spec, vbn, spec.vdd, ng=m19.ng)
     assert 0.2 < vbn < 0.6

@@ -139,7 +139,7 @@ def test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold():
     fault = with_size(devices, "M8", ng=fault_fingers())
     ss_cold = kit.corner_named("ss_cold")
     results = analysis.evaluate(devices, [ss_cold], alternatives=False)
-    budgets = {b.name: b for b in analysis.budgets(results, fault)}
+    budgets = {b.name: b for b in analysis.part_budgets(results, fault)}
     assert not budgets["M8 least width"].met()
     assert budgets["M8 greatest width"].met()
 
@@ -171,7 +171,7 @@ def figures(corner, **changes):
 def test_switch_conduction_takes_the_greatest_residual_of_either_sign_in_either_order(order):
     results = [figures("tt", residual=1e-3), figures("ff_hot", residual=-2e-3),
                figures("ss_cold", residual=1.5e-3)][::order]
-    budgets = {b.name: b for b in analysis.budgets(results, with_size(DEVICES, "M8", ng=60))}
+    budgets = {b.name: b for b in analysis.part_budgets(results, with_size(DEVICES, "M8", ng=60))}
     worst = budgets["switch conduction"].worst()
     assert worst.corner == "ff_hot" and worst.value == pytest.approx(2e-3)
     assert budgets["switch conduction"].met()
@@ -180,7 +180,7 @@ def test_switch_conduction_takes_the_greatest_residual_of_either_sign_in_either_
 @pytest.mark.parametrize("residual", [2.6e-3, -2.6e-3])
 def test_a_residual_just_past_the_limit_fails_in_either_sense(residual):
     results = [figures("tt"), figures("ss_cold", residual=residual)]
-    budgets = {b.name: b for b in analysis.budgets(results, with_size(DEVICES, "M8", ng=60))}
+    budgets = {b.name: b for b in analysis.part_budgets(results, with_size(DEVICES, "M8", ng=60))}
     assert not budgets["switch conduction"].met()
     assert budgets["filter offset"].met()
 
@@ -189,7 +189,7 @@ def test_a_corner_without_a_residual_fails():
     results = [figures("tt"), CornerFigures("ss_cold", -20.0, {
         key: value for key, value in figures("ss_cold").values.items() if key != "residual"})]
     with pytest.raises(KeyError, match="residual"):
-        analysis.budgets(results, with_size(DEVICES, "M8", ng=60))
+        analysis.part_budgets(results, with_size(DEVICES, "M8", ng=60))
 
 
 def test_the_first_five_pmos_switches_leave_vc2_near_ground_at_ss_cold():

@@ -14,6 +14,7 @@ from pathlib import Path
 from . import analysis
 from .design import table
 from .kit import Corner, SizingError, check_kit, locked_corners
+from .misses import LISTED_FILE, judge, read_listed
 from .report import render
 from .tables import SIZES_FILE, read_sizes, same_sizes, write_sizes
 
@@ -98,12 +99,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     parser.add_argument("--sizes", type=Path, default=SIZES_FILE)
     parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--listed", type=Path, default=LISTED_FILE,
+                        help="the committed list of the sizing code's listed misses")
     args = parser.parse_args(argv)
     try:
         check_kit()
         if args.bench:
             bench(args.sizes, os.environ)
             return 0
+        listed = read_listed(args.listed)
         corners = locked_corners()
         start = time.monotonic()
         if args.check:
@@ -113,28 +117,32 @@ def main(argv=None):
             devices, results, candidates = analysis.choose(corners, jobs=args.jobs)
         budget_list = analysis.budgets(results, devices)
         elapsed = time.monotonic() - start
-        failed = [budget.name for budget in budget_list if not budget.met()]
         for budget in budget_list:
             worst = budget.worst()
             print(f"{budget.name}: worst {worst.value / budget.scale:.4g} {budget.unit} at "
                   f"{worst.corner}, limit {budget.limit / budget.scale:.4g} "
                   f"({'met' if budget.met() else 'NOT MET'})")
+        lines, failures = judge(budget_list, listed)
+        for line in lines:
+            print(line)
         if args.check:
             print(f"{len(corners)} corners in {elapsed:.0f} s with {args.jobs} jobs")
-            return 1 if failed else 0
+            for failure in failures:
+                print(f"failed: {failure}")
+            return 1 if failures else 0
         provenance = [f"Command: `python -m andrailkit.sizing --jobs {args.jobs}` at commit "
                       f"{_commit()}, {len(corners)} corners in {elapsed:.0f} s."]
         fault_width = fault(results, devices)
         args.report.parent.mkdir(parents=True, exist_ok=True)
         args.report.write_text(render(devices, results, budget_list, fault_width, provenance,
-                                      candidates))
+                                      candidates, lines))
         write_sizes(devices, args.sizes, provenance, fault_width["fingers"])
         changed = same_sizes(devices, read_sizes(args.sizes))
         if changed:
             raise SizingError(f"the written table reads back different sizes for {changed}")
         print(f"wrote {args.report} and {args.sizes}")
-        if failed:
-            print(f"not met: {', '.join(failed)}", file=sys.stderr)
+        for failure in failures:
+            print(f"--check would fail: {failure}", file=sys.stderr)
         return 0
     except (SizingError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)

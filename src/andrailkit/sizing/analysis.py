@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from . import budgets as bud
-from . import probe
+from . import core, probe
 from .design import (BIAS_TARGET, CURRENTS, DEVICES, DROPOUT_TARGET, PULSE_EDGE, PULSE_WIDTH,
                      composite_aspect, table, with_size)
 from .equations import ctat_bias_eq9, dropout_solved, paper_lambda
@@ -244,6 +244,31 @@ def filter_alternatives(devices, corner, values, header=None):
             "residual_five_pmos": five["residual"], "residual_low_clamp": starved["residual"]}
 
 
+CORE_LOADS = (0.0, 50e-6, CURRENTS.load_max)
+
+
+def _guess(corner, values, figures):
+    return {"vout": corner.vdd - figures["dropout"], "vc1": figures["vc1"], "vbn": figures["vbn"],
+            "g": corner.vdd - values["vsg1"], "d7": figures["drain7"],
+            "g8": corner.vdd - figures["vsg8"]}
+
+
+def core_at(devices, corner, values, header=None):
+    """The core as drawn at every load of CORE_LOADS: operating point and PSR paths at 1 kHz.
+
+    Each operating point starts from the clamp's equations at that load.
+    """
+    loads = {}
+    for load in CORE_LOADS:
+        figures = operating(devices, corner, values["bias"], load, header)
+        point = core.operating_point(devices, corner, load, _guess(corner, values, figures),
+                                     header=header)
+        guess = {node: point[node] for node in ("vout", "vc1", "vbn", "g", "d7", "g8")}
+        paths = core.psr_paths(devices, corner, load, guess, point["icontrol"], header=header)
+        loads[load] = {**point, **paths}
+    return {"loads": loads}
+
+
 def at_corner(devices, corner, header=None, alternatives=True):
     parts = table(devices)
     bias, bias_detail = bias_current(devices, corner, header)
@@ -272,13 +297,11 @@ def at_corner(devices, corner, header=None, alternatives=True):
     i15 = _current_at(sink_curve(devices, corner, bias, "M15", "M16", header=header)[0],
                       corner.vdd - values["vsg1"])
 
-    # M19 out of M3's well, which the bias core above holds at VDD (its well as drawn is step 4)
-    i19 = _current_at(sink_curve(devices, corner, bias, "M19", header=header)[0], corner.vdd)
-
     values.update(filter_node(devices, corner, values["vc1"], values["drain7"],
                               corner.vdd - values["dropout"], i5, header))
     if alternatives:
         values.update(filter_alternatives(devices, corner, values, header))
+        values["core"] = core_at(devices, corner, values, header)
 
     # quiescent branches
     off = {}
@@ -289,7 +312,6 @@ def at_corner(devices, corner, header=None, alternatives=True):
     values["iq_branches"] = {
         "bias, M1 branch (M15, M16)": i15,
         "bias, M2 branch (M17, M18)": bias,
-        "M3 well, M19": i19,
         "clamp, M5 (M13, M14)": i5,
         "control, M7 through M8 (M11, M12)": i7,
         "level shifter, M10": max(values["i_shifter"], i10_idle),
@@ -396,37 +418,56 @@ def evaluate(devices, corners, header=None, jobs=2, alternatives=True):
 
 SWITCH_WIDTHS = (0.3, 0.45, 0.6, 0.8, 1.0)   # um of M29, one finger at the least hv length
 
+# M29's gate drive is VSG5, which falls with the clamp current; the width is chosen so that
+# the precharge also closes with 30 % less current than the corner's own
+STARVED_CLAMP = 0.7
+
+
+def _units(parts):
+    return sum(1 for name in parts if name.startswith("MR"))
+
 
 def switch_widths(devices, corners, results, widths=SWITCH_WIDTHS, header=None, jobs=2):
     """For each candidate width of M29, the worst filter offset and residual over every corner.
 
     A wider M29 closes the precharge faster but puts more junction on VC2; both land in the
-    offset at ss_cold, so the two are taken together.
+    offset at ss_cold, so the two are taken together. The precharge is also run with the clamp
+    current cut to STARVED_CLAMP of its value.
     """
     by_name = {result.corner: result.values for result in results}
 
     def worst(width):
         trial = with_size(devices, "M29", w=width, ng=1)
-        rows = []
+        parts = table(trial)
+        rows, starved = [], []
         for corner in corners:
             values = by_name[corner.name]
             found = filter_node(trial, corner, values["vc1"], values["drain7"],
                                 corner.vdd - values["dropout"], values["i_clamp"], header)
             rows.append((corner.name, found))
+            cut = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], _units(parts),
+                                  parts["MC"], _switches(parts),
+                                  STARVED_CLAMP * values["i_clamp"], corner, PULSE_WIDTH,
+                                  PULSE_EDGE, header=header)
+            starved.append((corner.name, abs(cut["residual"])))
         offset = max(rows, key=lambda row: row[1]["filter_offset"])
         residual = max(rows, key=lambda row: abs(row[1]["residual"]))
+        weak = max(starved, key=lambda row: row[1])
         return {"w": width, "offset": offset[1]["filter_offset"], "offset_corner": offset[0],
-                "residual": abs(residual[1]["residual"]), "residual_corner": residual[0]}
+                "residual": abs(residual[1]["residual"]), "residual_corner": residual[0],
+                "starved": weak[1], "starved_corner": weak[0]}
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         return list(pool.map(worst, widths))
 
 
-def switch_width(candidates):
-    """The candidate width of M29 with the least worst filter offset."""
+def switch_width(candidates, limit=bud.SWITCH_RESIDUAL_LIMIT):
+    """The candidate width of M29 with the least worst filter offset, among those whose
+    precharge with the clamp current cut to STARVED_CLAMP still meets the residual limit."""
     if not candidates:
         raise SizingError("no candidate width for M29")
-    return min(candidates, key=lambda row: row["offset"])
+    robust = [row for row in candidates if row["starved"] <= limit]
+    return min(robust or candidates, key=lambda row: row["offset"])
 
 
 def choose(corners, jobs=2):
@@ -449,7 +490,41 @@ def choose(corners, jobs=2):
                                                             "switch": switches}
 
 
+CORE_KEYS = ("psr", "dropout", "iq", "ibias")
+
+
+def core_budgets(results):
+    """The budgets of the core as drawn, over every corner and load."""
+    core_rows = {key: [] for key in ("psr", "dropout", "iq")}
+    bias_rows = []
+    for result in results:
+        loads = result.values.get("core", {}).get("loads")
+        if not loads:
+            raise SizingError(f"{result.corner}: the core as drawn was not simulated")
+        for load, figures in loads.items():
+            missing = [key for key in CORE_KEYS if key not in figures]
+            if missing:
+                raise SizingError(f"{result.corner} at {load * 1e6:g} uA: the core gave no "
+                                  f"{', '.join(missing)}")
+            where = f"{result.corner}, {load * 1e6:g} uA"
+            for key in core_rows:
+                core_rows[key].append(bud.Row(where, figures[key], figures))
+        least = min(loads.values(), key=lambda figures: figures["ibias"])
+        bias_rows.append(bud.Row(result.corner, least["ibias"], least))
+    return [
+        bud.Budget("bias core", "uA", bud.BIAS_FLOOR, "min", bias_rows, 1e-6),
+        bud.Budget("PSR paths", "dB", bud.PSR_CORE_LIMIT_DB, "max", core_rows["psr"]),
+        bud.Budget("dropout as drawn", "mV", bud.DROPOUT_LIMIT, "max", core_rows["dropout"], 1e-3),
+        bud.Budget("quiescent current as drawn", "uA", bud.IQ_LIMIT, "max", core_rows["iq"], 1e-6),
+    ]
+
+
 def budgets(results, devices):
+    return core_budgets(results) + part_budgets(results, devices)
+
+
+def part_budgets(results, devices):
+    """The budgets of the parts, from the probes."""
     m8 = table(devices)["M8"]
     rows = {key: [bud.Row(result.corner, result.values[key], result.values) for result in results]
             for key in ("filter_offset", "filter_corner", "headroom", "width_least",

@@ -12,6 +12,14 @@ SWITCH_RESIDUAL_LIMIT = FILTER_OFFSET_LIMIT / 2
 PSR_1K_LIMIT_DB = -30.0
 PSR_MARGIN_DB = 6.0          # the filter alone must beat the psr_1k row by this much
 HEADROOM_MARGIN = 0.0        # V, the sinks must stay saturated
+# dB; the core as drawn, at every corner and load, must beat the psr_1k row by this much,
+# which mismatch, the compensation and the layout's parasitics may take
+PSR_CORE_MARGIN_DB = 3.0
+PSR_CORE_LIMIT_DB = PSR_1K_LIMIT_DB - PSR_CORE_MARGIN_DB
+# A; the least bias current of the core as drawn. The control current and so gm7, the loop
+# gain and M8's leakage bound scale with it, and the first sizes were taken at 0.5 uA; below
+# half of that the sizing no longer describes the block.
+BIAS_FLOOR = 0.25e-6
 LEAK_FRACTION = 0.5          # M8's leakage against the control current at no load
 
 

@@ -37,13 +37,12 @@ DEVICES = (
     # CTAT bias
     Device("M1", HV_P, 2.0, 0.5, 1, "CTAT bias", "replica of M5, diode with M4"),
     Device("M2", HV_P, 10.0, 0.5, 4, "CTAT bias", "replica of M7, source on M3's drain"),
-    Device("M3", LV_P, 0.5, 4.0, 1, "CTAT bias", "triode device that sets I_B"),
+    Device("M3", LV_P, 0.5, 4.0, 1, "CTAT bias", "triode device that sets I_B, well on VDD"),
     Device("M4", HV_P, 10.0, 0.5, 4, "CTAT bias", "composite partner of M1, replica of M6"),
-    Device("M15", LV_N, 2.0, 4.0, 1, "CTAT bias", "sink of the M1 branch"),
-    Device("M16", LV_N, 2.0, 1.0, 1, "CTAT bias", "cascode of M15"),
-    Device("M17", LV_N, 2.0, 4.0, 1, "CTAT bias", "sink of the M2 branch"),
-    Device("M18", LV_N, 2.0, 1.0, 1, "CTAT bias", "cascode of M17"),
-    Device("M19", LV_N, 0.15, 8.0, 1, "CTAT bias", "small current out of M3's well"),
+    Device("M15", LV_N, 4.0, 4.0, 1, "CTAT bias", "sink of the M1 branch"),
+    Device("M16", LV_N, 8.0, 4.0, 2, "CTAT bias", "cascode of M15"),
+    Device("M17", LV_N, 4.0, 4.0, 1, "CTAT bias", "sink of the M2 branch"),
+    Device("M18", LV_N, 8.0, 4.0, 2, "CTAT bias", "cascode of M17"),
     # bias start-up
     Device("M20", LV_N, 0.5, 1.0, 1, "bias start-up", "pulls the bias net while C1 charges"),
     Device("M21", LV_P, 0.5, 1.0, 1, "bias start-up", "charges C1 once the bias runs"),
@@ -52,19 +51,19 @@ DEVICES = (
     Device("M6", HV_P, 10.0, 0.5, 4, "output clamp", "composite partner of M5"),
     Device("M7", HV_P, 10.0, 0.5, 4, "output clamp", "gate on the filter node, source at VOUT, own well at VOUT"),
     # level shifter
-    Device("M9", LV_P, 10.0, 0.5, 2, "level shifter", "source follower to M8's gate, own well at its source"),
+    Device("M9", LV_P, 10.0, 2.0, 2, "level shifter", "source follower to M8's gate, own well at its source"),
     Device("M10", HV_P, 6.0, 0.5, 2, "level shifter", "current source of M9, mirrors M5"),
     # current sinks
-    Device("M11", LV_N, 2.0, 4.0, 1, "current sinks", "sink of M7"),
-    Device("M12", LV_N, 4.0, 1.0, 1, "current sinks", "cascode of M11"),
-    Device("M13", LV_N, 2.0, 4.0, 1, "current sinks", "sink of M5 and M6"),
-    Device("M14", LV_N, 4.0, 1.0, 1, "current sinks", "cascode of M13"),
+    Device("M11", LV_N, 4.0, 4.0, 1, "current sinks", "sink of M7"),
+    Device("M12", LV_N, 8.0, 4.0, 4, "current sinks", "cascode of M11"),
+    Device("M13", LV_N, 4.0, 4.0, 1, "current sinks", "sink of M5 and M6"),
+    Device("M14", LV_N, 8.0, 4.0, 4, "current sinks", "cascode of M13"),
     # pass device
     Device("M8", LV_P, 5.0, 0.2, 40, "pass device", "carries the load"),
     # low-pass filter
     *(Device(f"MR{index}", LV_P, 0.15, 4.0, 1, "low-pass filter",
              "pseudo-resistor unit, gate on its end towards VC1, in the string's n-well on VC1") for index in range(1, 6)),
-    Device("MC", "cap_cmim", 37.0, 37.0, 1, "low-pass filter", "filter capacitor on VC2"),
+    Device("MC", "cap_cmim", 52.0, 52.0, 1, "low-pass filter", "filter capacitor on VC2"),
     # filter start-up
     Device("M22", LV_P, 0.15, 4.0, 1, "filter start-up", "charges C2 at power-up"),
     *(Device(f"M{index}", LV_P, 1.0, 0.13, 1, "filter start-up", "inverter PMOS")
@@ -84,6 +83,11 @@ DEVICES = (
 )
 
 CURRENTS = Currents()
+
+# The paper takes M3's well to M19's drain. As drawn that pulls the well 0.65 to 0.84 V below
+# M3's source and forward-biases the junction, so M3's well is on VDD and M19 is left out; the
+# sizing code still runs this device once per corner to show what it would do.
+M19_OPTION = Device("M19", LV_N, 0.15, 8.0, 1, "CTAT bias", "small current out of M3's well")
 
 # The pulse that the filter start-up must deliver once VDD has reached 1.2 V: M29's gate at
 # VDD and M30's at 0 V for at least this long, then both turned off within the edge. The

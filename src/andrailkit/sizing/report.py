@@ -1,6 +1,7 @@
 """runs/sizing.md: the budgets over the locked corners with the chosen sizes."""
 from . import budgets as bud
-from .analysis import LOW_CLAMP, PASS_WINDOW
+from . import core
+from .analysis import LOW_CLAMP, PASS_WINDOW, STARVED_CLAMP
 from .design import CURRENTS, PULSE_EDGE, PULSE_WIDTH, table
 from .tables import device_rows
 
@@ -18,7 +19,42 @@ def _table(header, rows):
     return lines
 
 
-def render(devices, results, budget_list, fault, provenance, candidates=None):
+PATHS = (("bias", "bias"), ("sink", "sink"), ("m7", "M7 and loop"), ("vc2", "VC2"))
+
+
+def core_section(results):
+    lines = ["", "## Core as drawn", "",
+             "The core is one netlist of the drawn devices, loaded by a current source and 50 pF. "
+             "M3's well is on VDD and M19 is left out. Its supply is split in three sources, one "
+             "for the bias core (M1, M4, M3), one for the clamp (M5, M6, M10) and one for M8, and "
+             "the PSR at 1 kHz is VOUT over a ripple on all three. Each path is the ripple of one "
+             "part alone. Bias is the bias core's supply, whose ripple moves I_B and so the sink "
+             "current at D7, which M7 turns into VOUT through 1/gm7. VC2 is the clamp's supply, "
+             "which VC1 follows and the string and MC filter onto M7's gate. The ripple at M8's "
+             "source is held down by the loop and is split by a second run with M11 and M12 "
+             "replaced by a DC source of the control current: sink is the share of the sink's "
+             "output resistance at D7, M7 and loop what is left with an ideal sink (M7's output "
+             "conductance against its gm, and M8's own). The four paths add as phasors to the "
+             "whole. A1 is D7 over VOUT at 1 kHz with the real sink and with the ideal one.", ""]
+    rows = []
+    for result in results:
+        for load, v in result.values["core"]["loads"].items():
+            rows.append((result.corner, f"{load * 1e6:g}", _cell(v["ibias"], 1e-6),
+                         _cell(v["dropout"], 1e-3), _cell(v["iq"], 1e-6),
+                         _cell(v["d7"], 1e-3), f"{v['psr']:.1f}",
+                         *(f"{core.decibels(v['paths'][key]):.1f}" for key, _ in PATHS),
+                         f"{v['gain_d7']:.0f} / {v['gain_d7_ideal']:.0f}"))
+    lines += _table(("Corner", "load uA", "I_B uA", "dropout mV", "Iq uA", "D7 mV",
+                     "PSR dB", *(f"{label} dB" for _, label in PATHS), "A1"), rows)
+    lines += ["", "Iq is the supply current less the load. The paper takes M3's well to M19's "
+              "drain, which as drawn forward-biases M3's source junction by 0.65 to 0.84 V and "
+              "breaks the iq row (design review R13, and runs/psr_study.md for the same core "
+              "with M19); here the well is on VDD, so the junction has no forward bias and I_B "
+              "is held to the floor of the bias core budget instead."]
+    return lines
+
+
+def render(devices, results, budget_list, fault, provenance, candidates=None, listed=()):
     parts = table(devices)
     candidates = candidates or {}
     by_corner = {result.corner: result for result in results}
@@ -33,7 +69,9 @@ def render(devices, results, budget_list, fault, provenance, candidates=None):
              "from M17 over M18 carrying I_B, and M10 from the M5 over M6 composite carrying the "
              "clamp's sink current, each at the drain voltage that the clamp leaves it. The filter "
              "start-up switches are simulated charging MC through a pulse. "
-             "Nothing here is an operating point of the block: the schematic does not exist yet.",
+             "The core as drawn (the bias core, M5 and M6, the string and MC, M7, the sinks, M9, "
+             "M10 and M8) is also simulated as one netlist, without the start-up circuits and the "
+             "compensation, for its operating point and its PSR at 1 kHz.",
              "", "## Budgets", ""]
     rows = []
     for budget in budget_list:
@@ -43,7 +81,18 @@ def render(devices, results, budget_list, fault, provenance, candidates=None):
                      f"{_cell(worst.value, budget.scale, 4)} {budget.unit}", worst.corner,
                      "met" if budget.met() else "NOT MET"))
     lines += _table(("Budget", "Limit", "Worst", "Corner", "Verdict"), rows)
+    lines += ["", "Listed misses (andrailkit/sizing/listed_misses.toml): "
+              + ("none." if not listed else "")]
+    lines += [f"- {line}" for line in listed]
     lines += ["",
+              "The first four rows are read from the core as drawn (section Core as drawn). The "
+              f"bias core row holds its least I_B above {bud.BIAS_FLOOR * 1e6:g} uA, half the "
+              "current the first sizes were taken at, since the control current, and with it "
+              "gm7, the loop gain and M8's leakage bound, scales with I_B. The PSR row holds the "
+              f"whole core {bud.PSR_CORE_MARGIN_DB:g} dB inside the psr_1k row at 0, 50 and "
+              f"{CURRENTS.load_max * 1e6:g} uA, which leaves that much to mismatch, the "
+              "compensation and the layout. The rows below come from the probes of each part.",
+              "",
               "The filter offset is the current into VC2 times the string's resistance, plus what "
               "the precharge left between VC1 and VC2 (switch conduction), both taken as adding up. "
               "The M8 width rows hold the chosen width against the least width that carries "
@@ -54,8 +103,8 @@ def render(devices, results, budget_list, fault, provenance, candidates=None):
               "The filter corner limit is the highest first-order corner that still attenuates "
               f"by the psr_1k row plus {bud.PSR_MARGIN_DB:g} dB at 1 kHz. The filter offset and "
               "switch conduction limits, the headroom margin and the leakage fraction are the "
-              "project's own (andrailkit.sizing.budgets); the dropout and quiescent-current limits "
-              "are the specification's.", "", "## Figures at each corner", ""]
+              "project's own (andrailkit.sizing.budgets), as are the PSR margin and the bias "
+              "floor; the dropout, quiescent-current and psr_1k limits are the specification's.", "", "## Figures at each corner", ""]
     rows = []
     for result in results:
         v = result.values
@@ -81,14 +130,15 @@ def render(devices, results, budget_list, fault, provenance, candidates=None):
               "M11 over M12, the least drain voltage at which it still carries 95 % of its "
               "saturation line."]
 
+    lines += core_section(results)
+
     lines += ["", "## Mirror currents", "",
               "Every NMOS mirror is a self-cascode: the gates of a bottom and a top device share "
               "VBN, the drain of M18, into which the bias core forces I_B. M13 and M14 are read "
               "at VC1, M11 and M12 at D7, and M15 and M16 at the gate of M1 and M4. M10 mirrors "
               "the composite M5 over M6, in which M5 works at the small VSD shown, so M10 carries "
               "more than its aspect ratio gives; it is read at a VSD of VSG8 at 500 uA and at "
-              "no load. M19, a single device with its gate on VBN, is read at VDD, where the bias "
-              "core here holds M3's well.", ""]
+              "no load.", ""]
     rows = []
     for result in results:
         v = result.values
@@ -96,12 +146,11 @@ def render(devices, results, budget_list, fault, provenance, candidates=None):
         m10_ratio = parts["M10"].aspect / parts["M5"].aspect
         rows.append((result.corner, _cell(v["bias"], 1e-6), _cell(v["vbn"], 1e-3),
                      _cell(branches["bias, M1 branch (M15, M16)"], 1e-6),
-                     _cell(branches["M3 well, M19"], 1e-9),
                      _cell(v["i_clamp"], 1e-6), _cell(v["i_control"], 1e-6),
                      _cell(v["i_shifter"], 1e-6), _cell(v["i_shifter_idle"], 1e-6),
                      f"{v['i_shifter'] / v['i_clamp']:.3g} ({m10_ratio:.3g})",
                      _cell(v["vsd5"], 1e-3), _cell(v["vsg8_idle"], 1e-3), _cell(v["knee10"], 1e-3)))
-    lines += _table(("Corner", "I_B uA", "VBN mV", "M15 uA", "M19 nA", "M13 uA", "M11 uA",
+    lines += _table(("Corner", "I_B uA", "VBN mV", "M15 uA", "M13 uA", "M11 uA",
                      "M10 at 500 uA, uA",
                      "M10 at 0 uA, uA", "M10 / M13 (S10 / S5)", "VSD5 mV", "VSG8 at 0 uA, mV",
                      "M10 knee mV"), rows)
@@ -149,12 +198,17 @@ def render(devices, results, budget_list, fault, provenance, candidates=None):
         chosen = parts["M29"].width
         lines += ["", "### Width of M29", "",
                   "M29 carries the precharge at the cold corners and puts its junction on VC2, so "
-                  "its width is taken where the worst filter offset over all corners is least. "
-                  "Each candidate is one finger at L = "
+                  "its width is taken where the worst filter offset over all corners is least, "
+                  "among the widths whose precharge with the clamp current cut to "
+                  f"{STARVED_CLAMP * 100:.0f} % still leaves at most "
+                  f"{bud.SWITCH_RESIDUAL_LIMIT * 1e3:g} mV. Each candidate is one finger at L = "
                   f"{parts['M29'].l:g} um, with the other sizes as chosen.", ""]
-        lines += _table(("W29 um", "worst filter offset mV", "at", "worst residual mV", "at", ""),
+        lines += _table(("W29 um", "worst filter offset mV", "at", "worst residual mV", "at",
+                         f"worst residual at {STARVED_CLAMP * 100:.0f} % clamp current, mV", "at",
+                         ""),
                         [(f"{row['w']:g}", _cell(row["offset"], 1e-3), row["offset_corner"],
                           _cell(row["residual"], 1e-3), row["residual_corner"],
+                          _cell(row["starved"], 1e-3), row["starved_corner"],
                           "chosen" if abs(row["w"] - chosen) < 1e-9 else "")
                          for row in switch])
 
@@ -231,16 +285,16 @@ def render(devices, results, budget_list, fault, provenance, candidates=None):
               "- leakage of the cap_cmim dielectric and surface leakage on the filter node: the kit "
               "models neither",
               "- mismatch: every figure is at a process corner with matched devices",
-              "- M19's pull on M3's well: M19's current is simulated with its drain at VDD, and "
-              "the bias core with M3's well on VDD (design review R13, step 4)",
-              "- the bias core's NMOS mirror inside its own loop: I_B is found with the two branch "
-              "currents held equal, and M15's simulated current (column M15) is used only in the "
-              "quiescent-current table",
+              "- in the probes, the bias core's NMOS mirror inside its own loop: there I_B is "
+              "found with the two branch currents held equal, and M15's simulated current (column "
+              "M15) is used only in the quiescent-current table; the core as drawn has the mirror "
+              "in its loop",
               "- layout parasitics and the resistance of the wiring",
               "- the pulse generator (M22 to M28 and C2): the switch budget assumes its pulse, "
               "which the start-up step must deliver; its devices count here only by their "
               "off-state leakage",
-              "- the compensation network and the load capacitor",
+              "- the compensation network, and the load capacitor except in the core as drawn, "
+              "whose PSR at 1 kHz is taken without the compensation",
               "", "## Device table", "",
               "Written to xschem/psr_enhancer_sizes.spice with the same sizes; W / L in um, "
               "cap_cmim and rppd as w x l in um.", ""]

@@ -40,7 +40,7 @@ Known misses: cases that fail, are marked xfail and do not fail CI.
 
 | Case | What it shows |
 |---|---|
-| tests/test_sizing_probe.py, test_single_device_sink_against_the_ratio_of_aspects (tt, ss_cold) | M19 (0.15 / 8 um) carries 1.99 times (tt) and 1.38 times (ss_cold) the current that the ratio of aspects to M17 over M18 gives; design review row Z15 |
+| tests/test_sizing_probe.py, test_single_device_sink_against_the_ratio_of_aspects (tt; ss_cold now passes) | M19 (0.15 / 8 um), now only the paper's option outside the device table, carries 1.66 times (tt) and 0.84 times (ss_cold) the current that the ratio of aspects to the step-4 M17 over M18 gives (1.99 and 1.38 times against the step-3 reference); design review row Z15 |
 
 ## Tools
 
