@@ -1,35 +1,34 @@
 * psr_enhancer device table
 * generated file, do not edit: written by python -m andrailkit.sizing
-* Command: `python -m andrailkit.sizing --jobs 8` at commit 8946da5, 9 corners in 136 s.
+* Command: `python -m andrailkit.sizing --jobs 8` at commit b066166, 9 corners in 186 s.
 * w is the total width (every finger), l the length; a cap_cmim or rppd has w and l only
 * a device's model and role stand in the sizing code's table (andrailkit.sizing.design)
 .param m1_w=2u m1_l=0.5u m1_ng=1
 .param m2_w=40u m2_l=0.5u m2_ng=4
 .param m3_w=0.51u m3_l=4u m3_ng=1
 .param m4_w=40u m4_l=0.5u m4_ng=4
-.param m15_w=2u m15_l=4u m15_ng=1
-.param m16_w=2u m16_l=1u m16_ng=1
-.param m17_w=2u m17_l=4u m17_ng=1
-.param m18_w=2u m18_l=1u m18_ng=1
-.param m19_w=0.15u m19_l=8u m19_ng=1
+.param m15_w=4u m15_l=4u m15_ng=1
+.param m16_w=16u m16_l=4u m16_ng=2
+.param m17_w=4u m17_l=4u m17_ng=1
+.param m18_w=16u m18_l=4u m18_ng=2
 .param m20_w=0.5u m20_l=1u m20_ng=1
 .param m21_w=0.5u m21_l=1u m21_ng=1
-.param m5_w=6.96u m5_l=0.5u m5_ng=1
+.param m5_w=6.5u m5_l=0.5u m5_ng=1
 .param m6_w=40u m6_l=0.5u m6_ng=4
 .param m7_w=40u m7_l=0.5u m7_ng=4
-.param m9_w=20u m9_l=0.5u m9_ng=2
+.param m9_w=20u m9_l=2u m9_ng=2
 .param m10_w=12u m10_l=0.5u m10_ng=2
-.param m11_w=2u m11_l=4u m11_ng=1
-.param m12_w=4u m12_l=1u m12_ng=1
-.param m13_w=2u m13_l=4u m13_ng=1
-.param m14_w=4u m14_l=1u m14_ng=1
-.param m8_w=215u m8_l=0.2u m8_ng=43
+.param m11_w=4u m11_l=4u m11_ng=1
+.param m12_w=32u m12_l=4u m12_ng=4
+.param m13_w=4u m13_l=4u m13_ng=1
+.param m14_w=32u m14_l=4u m14_ng=4
+.param m8_w=210u m8_l=0.2u m8_ng=42
 .param mr1_w=0.15u mr1_l=4u mr1_ng=1
 .param mr2_w=0.15u mr2_l=4u mr2_ng=1
 .param mr3_w=0.15u mr3_l=4u mr3_ng=1
 .param mr4_w=0.15u mr4_l=4u mr4_ng=1
 .param mr5_w=0.15u mr5_l=4u mr5_ng=1
-.param mc_w=37u mc_l=37u
+.param mc_w=52u mc_l=52u
 .param m22_w=0.15u m22_l=4u m22_ng=1
 .param m23_w=1u m23_l=0.13u m23_ng=1
 .param m25_w=1u m25_l=0.13u m25_ng=1
@@ -37,7 +36,7 @@
 .param m24_w=0.5u m24_l=0.13u m24_ng=1
 .param m26_w=0.5u m26_l=0.13u m26_ng=1
 .param m28_w=0.5u m28_l=0.13u m28_ng=1
-.param m29_w=0.45u m29_l=0.45u m29_ng=1
+.param m29_w=0.8u m29_l=0.45u m29_ng=1
 .param m30_w=1u m30_l=0.45u m30_ng=1
 .param c2_w=26u c2_l=26u
 .param c1_w=8u c1_l=8u
@@ -45,4 +44,4 @@
 .param cm_w=26u cm_l=26u
 .param cc_w=41u cc_l=41u
 * undersized_pass_dropout: M8 with half the least width that carries 500 uA within 150 mV at ss and -20 C, rounded down to whole fingers
-.param m8fault_ng=7
+.param m8fault_ng=8
