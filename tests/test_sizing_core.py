@@ -1,6 +1,7 @@
 """The core as drawn: its netlist, its operating point, its PSR paths and their budgets."""
 import math
 
+import numpy as np
 import pytest
 
 from andrailkit.sizing import analysis, core, kit, probe
@@ -207,3 +208,36 @@ def test_bias_path_against_the_supply_sensitivity_times_n_vt(tt_figures, monkeyp
     path = full["paths"]["bias"]
     assert path.real > 0
     assert abs(path) == pytest.approx(hand, rel=0.25)
+
+
+def test_sink_path_against_the_sink_conductance_over_gm7(tt_figures):
+    # the sink turns D7's ripple into a current through its output conductance at D7, which M7
+    # turns into VOUT through 1/gm7; D7's ripple is A1 times VOUT's ripple from M8's source
+    devices, values = tt_figures
+    full = values["core"]["loads"][analysis.CURRENTS.load_max]
+    volts, amps, _ = analysis.sink_curve(devices, TT, full["ibias"], "M11", "M12")[0]
+    conductance = float(np.interp(full["d7"], volts, np.gradient(amps, volts)))
+    m7 = table(devices)["M7"]
+    n = probe.params(m7.model, m7.w, m7.l, TT, full["icontrol"], full["vout"] - full["d7"],
+                     ng=m7.ng).n
+    gm7 = full["icontrol"] / (n * probe.thermal_voltage(TT.temp))
+    ripple = abs(full["paths"]["sink"] + full["paths"]["m7"])
+    hand = conductance * full["gain_d7"] * ripple / gm7
+    assert abs(full["paths"]["sink"]) == pytest.approx(hand, rel=0.25)
+
+
+@pytest.fixture(scope="module")
+def ff_hot_figures(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_DIR", str(tmp_path_factory.mktemp("core")))
+        patch.setenv("PDK", "ihp-sg13g2")
+        return analysis.at_corner(read_sizes(), kit.corner_named("ff_hot")).values
+
+
+def test_vc2_path_against_the_filter_corner_at_ff_hot(ff_hot_figures):
+    # VC1 follows VDD and the string and MC pass fc / f of it at 1 kHz, far above the corner;
+    # at ff_hot and full load the string is at its lowest resistance and this share dominates
+    values = ff_hot_figures
+    full = values["core"]["loads"][analysis.CURRENTS.load_max]
+    hand = values["filter_corner"] / core.FREQUENCY
+    assert abs(full["paths"]["vc2"]) == pytest.approx(hand, rel=0.25)

@@ -7,8 +7,9 @@ digital logic.
 
 The library now holds the finger row, the ratioed current mirror and the guard rings (step 1 of the
 plan), drawn clean over the sizes of a sweep of W and L, and the enhancer's sizing code with its
-device table, its switch conduction budget and its simulated mirror currents (steps 2 and 3). The
-enhancer's schematic, layout and benches are not built yet; signoff/pending lists every part of the
+device table, its switch conduction budget and its simulated mirror currents (steps 2 and 3), and
+the core as drawn with its bias core and its PSR at 1 kHz by path (step 4). The enhancer's
+schematic, layout and benches are not built yet; signoff/pending lists every part of the
 specification that is still open.
 
 ## Set-up and main job
@@ -156,12 +157,30 @@ equations 9 and 10 of the reference paper (section 3.3.1), beside a simulation o
 that the sizes use, and the dropout of equations 14 and 15 (section 3.3.2). The mirror currents
 are simulated, not taken from nominal ratios: the NMOS sinks are self-cascodes mirrored from M17
 and M18, and M10 mirrors the M5 over M6 composite, each read at the drain voltage that the clamp
-leaves it. It holds seven budgets at all nine corners: the filter offset, the switch conduction
-of the filter start-up, the filter corner, the pass headroom, M8's width from both ends and the
-quiescent current by branch. It sizes M3 for a 0.5 uA bias and M5 for a 95 mV dropout at tt, L8
-from a sweep of lengths, W8 between its two width bounds and M29 from a sweep of widths, and
-writes the device table that the schematics of step 6 take their values from (a generated file;
-do not edit it).
+leaves it. The core as drawn (the bias core, M5 and M6, the string and MC, M7, the sinks, M9,
+M10 and M8, without the start-up circuits and the compensation) is also simulated as one netlist
+(`andrailkit.sizing.core`) at 0, 50 and 500 uA with the 50 pF load: its operating point, and its
+PSR at 1 kHz split into paths by giving the bias core, the clamp and M8 a supply each and running
+the .ac of one at a time, with a second run in which a DC source takes the place of M7's sink.
+
+The sizing code holds eleven budgets at all nine corners. From the core as drawn: the bias core
+(least I_B at least 0.25 uA), the PSR paths (the whole PSR at 1 kHz at most -33 dB, 3 dB inside
+the psr_1k row), and the dropout and quiescent current as drawn (the dropout and iq rows). From
+the probes of each part: the filter offset, the switch conduction of the filter start-up, the
+filter corner, the pass headroom, M8's width from both ends and the quiescent current by branch.
+It sizes M3 for a 0.5 uA bias and M5 for a 95 mV dropout at tt, L8 from a sweep of lengths, W8
+between its two width bounds and M29 from a sweep of widths, and writes the device table that
+the schematics of step 6 take their values from (a generated file; do not edit it).
+
+M3's well is on VDD and M19 is left out. The paper's M19 pulls M3's well 0.62 to 0.82 V below
+its source and breaks the iq row at the cold corners (design review R13); with the well on VDD
+the bias current keeps its floor at every corner instead.
+
+A budget that analysis and three recorded attempts show out of reach goes into
+src/andrailkit/sizing/listed_misses.toml with its best figure, its attempts and the row of the
+specification it keeps open. `make sizing-check` prints the listed misses and fails on a miss
+that is not listed, on a listed budget that is now met and on a listed name that matches no
+budget. The list is empty: every budget is met.
 
 The filter start-up closes the pseudo-resistor string with one precharge pair from VC1 to VC2:
 M29 (sg13_hv_nmos, gate at VDD while on) and M30 (sg13_hv_pmos in the string's n-well on VC1,
@@ -176,13 +195,21 @@ step 8 must deliver at every corner.
 | turn-off edge assumed | 1 ns |
 | VC1 minus VC2 left 1 us after the pulse | at most 2.5 mV, and with the leakage offset at most 5 mV |
 
-runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head.
-In that run every budget is met at every corner. M8 is 215 um at L = 0.2 um, M29 is 0.45 um,
-the worst filter offset is 1.98 mV at ss_cold (mostly M29's drain junction), the worst
-precharge residual 0.12 mV (ff_hot), the pass headroom 79 mV (ss_cold) and the branch sum of
-the quiescent current 5.74 uA. The fault width of undersized_pass_dropout is 7 fingers of 5 um
-(half of the 78 um that carries 500 uA within the 150 mV dropout limit at ss_cold). `make test`
-runs the same evaluation on the committed table (tests/test_sizing_run.py).
+runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head
+(b066166). In that run every budget is met at every corner. The PSR at 1 kHz of the core as drawn
+is -34.33 dB at worst (ff_hot, 0 uA), the least bias current 0.339 uA (sf_hot), the dropout as
+drawn at most 105 mV (ss_hot) and Iq at most 5.06 uA (ss_cold). M8 is 210 um at L = 0.2 um, M29
+is 0.8 um, MC is 52 by 52 um, the worst filter offset is 3.76 mV at ss_cold (mostly M29's drain
+junction), the worst precharge residual 0.17 mV (sf_cold), the pass headroom 67 mV (ss_cold) and
+the branch sum of the quiescent current 5.03 uA. The fault width of undersized_pass_dropout is 8
+fingers of 5 um (half of the 84.6 um that carries 500 uA within the 150 mV dropout limit at
+ss_cold). `make test` runs the same evaluation on the committed table (tests/test_sizing_run.py).
+
+runs/psr_study.md records the attempts that led from the step-3 table to these sizes, each with
+its worst PSR and its paths there, and the supply sensitivity of the bias current with and
+without an ideal mirror in place of M15 and M16. It is written by
+`PYTHONPATH=src build/venv/bin/python scripts/psr_study.py --jobs 6` (about 15 minutes on 8
+cores; not part of CI) from the step-3 table kept in runs/psr_study/step3_sizes.spice.
 
 Three choices depart from the plan's wording and are recorded in doc/design_review.rst (rows Z1,
 R20 and Z9): M7, M29, M30 and the replicas of M5 and M7 are thick oxide, because the thin-oxide
