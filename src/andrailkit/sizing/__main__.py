@@ -32,15 +32,16 @@ def spice_number(text):
     return float(text)
 
 
-def _commit():
+def commit(paths=("src",)):
+    """The checkout's short hash, and whether the paths hold uncommitted changes."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "src"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "no git checkout"
-    return head + (" with uncommitted changes under src/" if dirty else "")
+    return head + (f" with uncommitted changes under {', '.join(paths)}" if dirty else "")
 
 
 def bench_corner(environ):
@@ -131,7 +132,7 @@ def main(argv=None):
                 print(f"failed: {failure}")
             return 1 if failures else 0
         provenance = [f"Command: `python -m andrailkit.sizing --jobs {args.jobs}` at commit "
-                      f"{_commit()}, {len(corners)} corners in {elapsed:.0f} s."]
+                      f"{commit()}, {len(corners)} corners in {elapsed:.0f} s."]
         fault_width = fault(results, devices)
         args.report.parent.mkdir(parents=True, exist_ok=True)
         args.report.write_text(render(devices, results, budget_list, fault_width, provenance,

@@ -423,10 +423,6 @@ SWITCH_WIDTHS = (0.3, 0.45, 0.6, 0.8, 1.0)   # um of M29, one finger at the leas
 STARVED_CLAMP = 0.7
 
 
-def _units(parts):
-    return sum(1 for name in parts if name.startswith("MR"))
-
-
 def switch_widths(devices, corners, results, widths=SWITCH_WIDTHS, header=None, jobs=2):
     """For each candidate width of M29, the worst filter offset and residual over every corner.
 
@@ -445,7 +441,7 @@ def switch_widths(devices, corners, results, widths=SWITCH_WIDTHS, header=None, 
             found = filter_node(trial, corner, values["vc1"], values["drain7"],
                                 corner.vdd - values["dropout"], values["i_clamp"], header)
             rows.append((corner.name, found))
-            cut = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], _units(parts),
+            cut = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], core.units(trial),
                                   parts["MC"], _switches(parts),
                                   STARVED_CLAMP * values["i_clamp"], corner, PULSE_WIDTH,
                                   PULSE_EDGE, header=header)

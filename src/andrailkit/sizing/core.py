@@ -10,7 +10,7 @@ from .probe import _check_corner, _check_table_device, _deck, _line
 # source of its own, and the PSR paths are the .ac of one source at a time
 GROUPS = {
     "bias": "Vbias",      # M1, M4, M3 (and M3's well): ripple of the bias current, through the sinks
-    "clamp": "Vclamp",    # M5, M6 and M10: VC1 follows VDD, and the string filters it onto VC2
+    "clamp": "Vclamp",    # M5, M6, M10 and M30's gate: VC1 follows VDD, the string filters it onto VC2
     "pass": "Vpass",      # M8: what the loop leaves of the ripple at M8's source
 }
 WELL3 = ("vdd", "m19")
@@ -123,7 +123,7 @@ def full_guess(guess, vdd, units=5):
     return full
 
 
-def _units(devices):
+def units(devices):
     return sum(1 for device in devices if device.name.startswith("MR"))
 
 
@@ -159,7 +159,8 @@ def operating_point(devices, corner, load, guess, well3="vdd", header=None):
                "let icontrol = i(Vam12)\n"
                "print " + " ".join(OP_FIGURES) + "\n")
     name = f"core-op-{well3}-{load * 1e6:g}u-{corner.name}"
-    deck = _deck(name, header_for(corner, header), body + _nodesets(full_guess(guess, corner.vdd, _units(devices))) + NEWTON, control)
+    nodes = full_guess(guess, corner.vdd, units(devices))
+    deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
     output, _ = run_deck(deck, name)
     _converged(output, name)
     values = figures(output, list(OP_FIGURES), name)
@@ -207,7 +208,8 @@ def _ac(devices, corner, load, guess, well3, header, ideal_sink=None, sources=No
     body = netlist(devices, corner, load, well3, ideal_sink)
     control, labels = _ac_control(sources)
     name = f"core-psr-{'ideal-' if ideal_sink else ''}{well3}-{load * 1e6:g}u-{corner.name}"
-    deck = _deck(name, header_for(corner, header), body + _nodesets(full_guess(guess, corner.vdd, _units(devices))) + NEWTON, control)
+    nodes = full_guess(guess, corner.vdd, units(devices))
+    deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
     output, _ = run_deck(deck, name)
     _converged(output, name)
     keys = [f"{label}_{part}" for label in labels for part in ("re", "im", "a1")]
