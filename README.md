@@ -32,10 +32,12 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 04496c5,
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 597586b,
 with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
-fetching the Python packages into a new build/venv) took 161 s, of which the pytest suite took 123 s
-(336 passed, 2 expected failures).
+fetching the Python packages into a new build/venv, while a run of scripts/psr_study.py held 6 of
+the cores) took 338 s, of which the pytest suite took 286 s (387 passed, 1 expected failure, 1
+case of a listed miss that now passes). The sizing check of the committed table, which simulates
+the core as drawn at every corner, takes most of the suite.
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
 
@@ -196,7 +198,7 @@ step 8 must deliver at every corner.
 | VC1 minus VC2 left 1 us after the pulse | at most 2.5 mV, and with the leakage offset at most 5 mV |
 
 runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head
-(b066166). In that run every budget is met at every corner. The PSR at 1 kHz of the core as drawn
+(033e650). In that run every budget is met at every corner. The PSR at 1 kHz of the core as drawn
 is -34.33 dB at worst (ff_hot, 0 uA), the least bias current 0.339 uA (sf_hot), the dropout as
 drawn at most 105 mV (ss_hot) and Iq at most 5.06 uA (ss_cold). M8 is 210 um at L = 0.2 um, M29
 is 0.8 um, MC is 52 by 52 um, the worst filter offset is 3.76 mV at ss_cold (mostly M29's drain
@@ -208,8 +210,8 @@ ss_cold). `make test` runs the same evaluation on the committed table (tests/tes
 runs/psr_study.md records the attempts that led from the step-3 table to these sizes, each with
 its worst PSR and its paths there, and the supply sensitivity of the bias current with and
 without an ideal mirror in place of M15 and M16. It is written by
-`PYTHONPATH=src build/venv/bin/python scripts/psr_study.py --jobs 6` (about 15 minutes on 8
-cores; not part of CI) from the step-3 table kept in runs/psr_study/step3_sizes.spice.
+`PYTHONPATH=src build/venv/bin/python scripts/psr_study.py --jobs 6` (531 s on 8 cores at
+597586b; not part of CI) from the step-3 table kept in runs/psr_study/step3_sizes.spice.
 
 Three choices depart from the plan's wording and are recorded in doc/design_review.rst (rows Z1,
 R20 and Z9): M7, M29, M30 and the replicas of M5 and M7 are thick oxide, because the thin-oxide
