@@ -36,8 +36,7 @@ build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clea
 with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
 fetching the Python packages into a new build/venv, while a run of scripts/psr_study.py held 6 of
 the cores) took 338 s, of which the pytest suite took 286 s (387 passed, 1 expected failure, 1
-case of a listed miss that now passes). The sizing check of the committed table, which simulates
-the core as drawn at every corner, takes most of the suite.
+case of a listed miss that now passes).
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
 
