@@ -108,9 +108,8 @@ def supply_sensitivity(devices, corner, ideal_mirror=False):
     guess = analysis._guess(corner, detail, found)
     body = core._ammeters(core.netlist(devices, corner, load))
     if ideal_mirror:
-        body = "\n".join("Fmirror g 0 Vam18 1" if line == "Vam16 g am16 0" else line
-                         for line in body.splitlines()
-                         if not line.startswith(("XM15 ", "XM16 "))) + "\n"
+        body = "".join(line + "\n" for line in body.splitlines()
+                       if not line.startswith(("XM15 ", "XM16 "))) + "Fmirror g 0 Vam18 1\n"
     control = ("op\nlet i1 = i(Vam18)\n"
                f"alter Vbias dc={corner.vdd + SENSITIVITY_STEP:.6g}\nop\n"
                f"let sens = (i(Vam18) - op1.i1) / op1.i1 / {SENSITIVITY_STEP:g}\nprint sens\n")

@@ -1,4 +1,3 @@
-import cmath
 import math
 
 from .design import BIAS_TARGET, table
@@ -131,8 +130,8 @@ def _nodesets(guess):
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()) + "\n"
 
 
-OP_FIGURES = ("vout", "vc1", "vc2", "vbn", "g", "d7", "g8", "x", "w3", "ibias", "ibranch1",
-              "iclamp", "icontrol", "isupply")
+OP_FIGURES = ("vout", "vc1", "vc2", "vbn", "g", "d7", "g8", "x", "w3", "ibias", "icontrol",
+              "isupply")
 
 
 def _op_control(well3):
@@ -155,8 +154,7 @@ def operating_point(devices, corner, load, guess, well3="vdd", header=None):
     body = netlist(devices, corner, load, well3)
     body = _ammeters(body)
     control = (_op_control(well3)
-               + "let ibias = i(Vam18)\nlet ibranch1 = i(Vam16)\nlet iclamp = i(Vam14)\n"
-               "let icontrol = i(Vam12)\n"
+               + "let ibias = i(Vam18)\nlet icontrol = i(Vam12)\n"
                "print " + " ".join(OP_FIGURES) + "\n")
     name = f"core-op-{well3}-{load * 1e6:g}u-{corner.name}"
     nodes = full_guess(guess, corner.vdd, units(devices))
@@ -174,11 +172,11 @@ def operating_point(devices, corner, load, guess, well3="vdd", header=None):
 
 
 def _ammeters(body):
-    """A 0 V source in the drain of each top sink device, to read its current."""
+    """A 0 V source in the drain of M18 and of M12, to read the bias and control currents."""
     lines = []
     for text in body.splitlines():
         words = text.split()
-        if words and words[0] in ("XM18", "XM16", "XM14", "XM12"):
+        if words and words[0] in ("XM18", "XM12"):
             drain = words[1]
             tag = words[0][2:]
             lines.append(f"Vam{tag} {drain} am{tag} 0")
@@ -190,7 +188,7 @@ def _ammeters(body):
 
 def _ac_control(sources):
     """Run the .ac once with every group on, then once for each group alone."""
-    text = "op\nlet d7op = v(d7)\n"
+    text = "op\n"
     runs = [("total", sources)] + [(group, (source,)) for group, source in GROUPS.items()
                                    if source in sources]
     for label, on in runs:
@@ -247,5 +245,5 @@ def psr_paths(devices, corner, load, guess, icontrol, well3="vdd", header=None):
     if abs(summed - total) > SUPERPOSITION * abs(total):
         raise SizingError(f"{corner.name} at {load * 1e6:g} uA: the paths sum to "
                           f"{decibels(summed):.2f} dB, the whole core gives {decibels(total):.2f} dB")
-    return {"psr": decibels(total), "psr_phase": math.degrees(cmath.phase(total)),
-            "paths": paths, "gain_d7": gains["pass"], "gain_d7_ideal": ideal_gains["pass"]}
+    return {"psr": decibels(total), "paths": paths, "gain_d7": gains["pass"],
+            "gain_d7_ideal": ideal_gains["pass"]}

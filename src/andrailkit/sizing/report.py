@@ -49,7 +49,7 @@ def core_section(results):
     lines += _table(("Corner", "load uA", "I_B uA", "dropout mV", "Iq uA", "D7 mV",
                      "PSR dB", *(f"{label} dB" for _, label in PATHS), "A1"), rows)
     lines += ["", "Iq is the supply current less the load. The paper takes M3's well to M19's "
-              "drain, which as drawn forward-biases M3's source junction by 0.65 to 0.84 V and "
+              "drain, which as drawn forward-biases M3's source junction by about a diode drop and "
               "breaks the iq row (design review R13, and runs/psr_study.md for the same core "
               "with M19); here the well is on VDD, so the junction has no forward bias and I_B "
               "is held to the floor of the bias core budget instead."]
