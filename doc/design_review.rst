@@ -24,7 +24,7 @@ This table holds the findings on the design of the PSR enhancer and its primitiv
      - At ss, -20 C and 500 uA, M8 needs 0.52 V and M9 needs 0.44 V. That leaves 0.23 V for a cascode sink that needs 0.38 V. At tt an M8 of a quarter width still regulates and answers the step faster, so neither the dropout row nor the undershoot row fails.
      - high
      - The sizing code computes the headroom at each corner. The faults use the width named by the sizing code, which is half of the least width that carries 500 uA within the dropout limit at ss and -20 C.
-     - The pass headroom budget at all nine corners (tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; runs/sizing.md, thinnest at ss_cold), and the fault width of 8 fingers (40 um, half of the 84.6 um that carries 500 uA within 150 mV at ss_cold, run of 033e650) in xschem/psr_enhancer_sizes.spice, which test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold shows failing the width budget and test_the_fault_width_of_m8_cannot_carry_the_load_at_ss_cold shows leaving the loop without gate drive. Not covered yet: the faults undersized_pass_dropout (step 6) and undersized_pass_step (step 8).
+     - The pass headroom budget at all nine corners (tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; runs/sizing.md, thinnest at ss_cold), and the fault width of 8 fingers (40 um, half of the 84.6 um that carries 500 uA within 150 mV at ss_cold, run of f0ad925) in xschem/psr_enhancer_sizes.spice, which test_the_fault_width_of_m8_fails_its_width_budget_at_ss_cold shows failing the width budget and test_the_fault_width_of_m8_cannot_carry_the_load_at_ss_cold shows leaving the loop without gate drive. Not covered yet: the faults undersized_pass_dropout (step 6) and undersized_pass_step (step 8).
    * - R3
      - The leakage of M8 at ff and 80 C can exceed the control current at no load.
      - An M8 of 1000 um at L = 0.13 um leaks 0.9 uA at VSG = 0 against a bias of about 0.2 uA. VOUT rises to VDD and the PSR at 0 uA reads close to 0 dB.
@@ -77,43 +77,43 @@ This table holds the findings on the design of the PSR enhancer and its primitiv
      - The leakage bound on M8 starves M7 at no load: at ff_hot and 0 uA, M8's VSG is small, D7 sits high and M7 comes to the edge of saturation.
      - In the review the PSR at 1 kHz at ff_hot and 0 uA was -28.2 to -29.0 dB against the -30 dB row, and a 1 or 2 uA bleeder on VOUT gave only -31.2 and -31.6 dB with the real bias core. The core as drawn in the sizing code gave -29.95 dB there with the step-3 table (M7 and loop path -33.0 dB, D7 over VOUT 48), in the study run of runs/psr_study.md.
      - high
-     - The PSR paths budget holds the core as drawn at -33 dB at every corner and at 0, 50 and 500 uA (R14). No bleeder is drawn. M9 at L = 2 um raises VSG9, so D7 sits lower at no load and M7 keeps more VSD, and MC at 52 by 52 um quiets M7's gate. The run of 033e650 gives -34.33 dB at ff_hot and 0 uA, the worst of all 27 points, with D7 over VOUT 73.
+     - The PSR paths budget holds the core as drawn at -33 dB at every corner and at 0, 50 and 500 uA (R14). No bleeder is drawn. M9 at L = 2 um raises VSG9, so D7 sits lower at no load and M7 keeps more VSD, and MC at 52 by 52 um quiets M7's gate. The run of f0ad925 gives -34.33 dB at ff_hot and 0 uA, the worst of all 27 points, with D7 over VOUT 73.
      - Sizing budget "PSR paths" in runs/sizing.md (section "Core as drawn"); tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; tests/test_sizing_core.py, test_each_core_budget_just_inside_and_just_past and test_psr_worst_is_the_highest_corner_and_load_in_either_order; runs/psr_study.md for each attempt. Not covered yet: psr_1k at 0 uA and ff_hot on the schematic and after extraction, and the phase margin at no load (R16, step 5).
    * - R12
      - M10 carries more than twice the bias current, because M5 works at a small VSD inside the M5 and M6 composite.
      - In the review M5 sat at a VSD of 59 mV and M10 mirrored 2.38 I_B (1.81 uA at ss_cold) where the sizing code counted 2 I_B. The sizing code's own mirror deck gives M10 2.13 to 2.15 times the clamp current against an aspect ratio of 1.72, with M5 at 56 to 67 mV; with the clamp's own sink current M10 carries 2.15 uA at ss_cold, 2.8 I_B.
      - medium
-     - Every mirror current is simulated. M10 is read from the composite at a VSD of VSG8 at 500 uA and at no load. The NMOS mirrors M11 and M12, M13 and M14, and M15 and M16 are self-cascodes read from M17 and M18 carrying I_B, at the drain voltage that the clamp leaves each (D7, VC1, the gate of M1), solved together with the clamp; M19, a single device with its gate on VBN, was read at VDD (row Z15) until step 4 left it out (R13). The quiescent-current table, the headroom and M8's leakage bound use them. The branch sum rose from 4.61 to 5.74 uA at step 3; with the step-4 sizes and without M19 it is 5.03 uA (run of 033e650). The core as drawn, with the bias core's mirror inside its loop, gives 5.06 uA at most (ss_cold).
+     - Every mirror current is simulated. M10 is read from the composite at a VSD of VSG8 at 500 uA and at no load. The NMOS mirrors M11 and M12, M13 and M14, and M15 and M16 are self-cascodes read from M17 and M18 carrying I_B, at the drain voltage that the clamp leaves each (D7, VC1, the gate of M1), solved together with the clamp; M19, a single device with its gate on VBN, was read at VDD (row Z15) until step 4 left it out (R13). The quiescent-current table, the headroom and M8's leakage bound use them. The branch sum rose from 4.61 to 5.74 uA at step 3; with the step-4 sizes and without M19 it is 5.03 uA (run of f0ad925). The core as drawn, with the bias core's mirror inside its loop, gives 5.06 uA at most (ss_cold).
      - runs/sizing.md, sections "Mirror currents" and "Quiescent current by branch"; tests/test_sizing_probe.py, test_m10_current_against_m5_at_the_two_drain_voltages (within 5 %, and above the nominal ratio by more than 10 %) and test_sink_mirror_against_the_ratio_of_composite_aspects (within 25 %); tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table. The bias core's own mirror inside its loop is in the core as drawn (R13); tests/test_sizing_core.py, test_core_quiescent_current_against_the_branch_sum (within 15 % at tt and 0 uA). Not covered yet: the dc bench's operating point at ss_cold (step 6).
    * - R13
      - M19 drawing its current out of M3's well forward-biases M3's source junction by far more than a limited injection.
      - With the table's M19 (0.15 / 8 um) on VBN, M3's well sat 0.65 to 0.84 V below its source in the review, the bias current was 1.11 to 2.23 uA instead of 0.36 to 0.76 uA, and Iq was 12.29 uA at tt and 16.41 uA at ff_cold against the 10 uA row. The models hold no parasitic vertical PNP, so a real part would lose more to the substrate. The sizing code's core with M19 at the step-4 sizes gives the same picture (runs/psr_study.md, last table: 619 to 820 mV of forward bias, Iq 7.0 to 14.7 uA).
      - high
-     - M3's well is tied to VDD and M19 is left out of the device table (it stays in the code only as the paper's option, andrailkit.sizing.design.M19_OPTION). Bounding the forward bias well below turn-on was not taken: by the diode law each decade less current in M19 lowers the forward bias by about 60 mV, so bringing 0.745 V at tt down to 0.3 V would take about seven decades less current, where M19 would be set by leakage and not by VBN (an estimate, not simulated). The sizing code simulates the bias core as drawn in one netlist with the rest of the core, and the bias core budget holds its least I_B above 0.25 uA, half the 0.5 uA the first sizes were taken at. The run of 033e650 gives 0.339 uA at sf_hot, the least of all corners.
+     - M3's well is tied to VDD and M19 is left out of the device table (it stays in the code only as the paper's option, andrailkit.sizing.design.M19_OPTION). Bounding the forward bias well below turn-on was not taken: by the diode law each decade less current in M19 lowers the forward bias by about 60 mV, so bringing 0.745 V at tt down to 0.3 V would take about seven decades less current, where M19 would be set by leakage and not by VBN (an estimate, not simulated). The sizing code simulates the bias core as drawn in one netlist with the rest of the core, and the bias core budget holds its least I_B above 0.25 uA, half the 0.5 uA the first sizes were taken at. The run of f0ad925 gives 0.339 uA at sf_hot, the least of all corners.
      - Sizing budget "bias core" in runs/sizing.md; tests/test_sizing_core.py, test_the_well_of_m3_is_vdd_as_drawn, test_m19_is_needed_only_with_the_well_on_its_drain, test_bias_worst_is_the_least_current_in_either_order, test_each_core_budget_just_inside_and_just_past and test_core_bias_current_against_the_probe (within 10 % of the equal-current probe at tt); tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table. Not covered yet: the iq row and the bias figure of the dc bench at every corner (step 6).
    * - R14
      - The PSR at 1 kHz had almost no margin at full load, and M8 works below its saturation voltage there.
      - M3's well on VDD, step-3 table: -30.2 dB at ss_hot and -30.5 dB at ss_cold at 500 uA in the review. The core as drawn in the sizing code gave -29.22 dB at ss_hot and 500 uA (bias -39.1, sink -37.2, M7 and loop -40.5 dB) in the study run of runs/psr_study.md.
      - high
-     - The PSR paths budget computes the whole core at every corner and at 0, 50 and 500 uA, prints the split and holds the sum at -33 dB, 3 dB inside the psr_1k row. The split showed that at full load the sink and the bias paths, not M8's saturation, were the largest, so the changes of R15 went there; M8 stays 210 um at L = 0.2 um. The run of 033e650 gives -34.5 dB at ss_cold and -35.7 dB at ss_hot at 500 uA, where the M7 and loop path, which holds M8's share, is -42.7 and -42.6 dB.
+     - The PSR paths budget computes the whole core at every corner and at 0, 50 and 500 uA, prints the split and holds the sum at -33 dB, 3 dB inside the psr_1k row. The split showed that at full load the sink and the bias paths, not M8's saturation, were the largest, so the changes of R15 went there; M8 stays 210 um at L = 0.2 um. The run of f0ad925 gives -34.5 dB at ss_cold and -35.7 dB at ss_hot at 500 uA, where the M7 and loop path, which holds M8's share, is -42.7 and -42.6 dB.
      - Sizing budget "PSR paths" in runs/sizing.md; tests/test_sizing_core.py (a case just past the limit, the worst corner and load in either order, a missing figure and a PSR that is no number, and the sink path against the sink's conductance over gm7 at tt, within 25 %); tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table. Not covered yet: the psr_1k row of the ac bench at every corner and load (step 6).
    * - R15
      - The PSR at 1 kHz is set by the supply ripple of the bias current and by the sink's output resistance, not by the loop gain alone.
      - In the review VBN carried -35 to -36 dB of the ripple, flat to 100 kHz, because the bias current moved about 24 %/V with VDD, and the M12 over M11 sink let D7 move only 39 times VOUT; the best set found (an lv cascode on M7's drain, M12 and M14 at 16 / 4, MC 52 um, a 2 uA bleeder) reached -33.2 dB. The study run gives 24.2 %/V at ss_hot and 500 uA with the step-3 table, and 1.9 %/V with an ideal mirror in place of M15 and M16.
      - high
-     - Chosen by the split, each attempt in runs/psr_study.md. The bias ripple came from M15 and M16, whose drain at the gate of M1 follows VDD, so M16 and M18 went from 2 / 1 to 8 / 4 um per finger at the same aspect (bias path from -39 to about -49 dB, 12.0 %/V at ss_hot). The sink's output resistance at D7 came next, so M12 and M14 went to 8 / 4 um fingers. M9 at L = 2 um then took the no-load point at ff_hot, and every NMOS mirror at twice the width put the sinks deeper in weak inversion to keep the headroom at ss_cold and 500 uA. MC at 52 by 52 um (1335 um2 more) took the VC2 path at ff_hot. No cascode, bleeder or new device was drawn. The run of 033e650 meets the budget at every point (worst -34.33 dB at ff_hot and 0 uA), with a dropout of at most 105 mV and Iq of at most 5.06 uA in the core as drawn.
+     - Chosen by the split, each attempt in runs/psr_study.md. The bias ripple came from M15 and M16, whose drain at the gate of M1 follows VDD, so M16 and M18 went from 2 / 1 to 8 / 4 um per finger at the same aspect (bias path from -39 to about -49 dB, 12.0 %/V at ss_hot). The sink's output resistance at D7 came next, so M12 and M14 went to 8 / 4 um fingers. M9 at L = 2 um then took the no-load point at ff_hot, and every NMOS mirror at twice the width put the sinks deeper in weak inversion to keep the headroom at ss_cold and 500 uA. MC at 52 by 52 um (1335 um2 more) took the VC2 path at ff_hot. No cascode, bleeder or new device was drawn. The run of f0ad925 meets the budget at every point (worst -34.33 dB at ff_hot and 0 uA), with a dropout of at most 105 mV and Iq of at most 5.06 uA in the core as drawn.
      - runs/psr_study.md (command and commit at its head); runs/sizing.md, section "Core as drawn"; tests/test_sizing_core.py, test_bias_path_against_the_supply_sensitivity_times_n_vt (S_I n VT within 25 % at tt and 500 uA), test_sink_path_against_the_sink_conductance_over_gm7 and test_vc2_path_against_the_filter_corner_at_ff_hot (fc / f within 25 % at 500 uA). Not covered yet: mismatch, which the 3 dB margin is left for.
    * - R19
      - ``make sizing-check`` gates CI, but a budget may be out of reach.
      - ``--check`` exited 1 on any unmet budget and pytest asserted 0, while the review found budgets of later steps (the undershoot at ff_hot, best 71.4 to 82.7 mV against 50 mV) that no studied set reaches.
      - medium
-     - A committed list of listed misses (andrailkit/sizing/listed_misses.toml), each with its best figure, the specification row it keeps open and at least three attempts. ``--check`` prints the listed misses, fails on any miss that is not listed and fails on a listed budget that is now met or that names no budget. The list is empty at 033e650, where every budget is met.
+     - A committed list of listed misses (andrailkit/sizing/listed_misses.toml), each with its best figure, the specification row it keeps open and at least three attempts. ``--check`` prints the listed misses, fails on any miss that is not listed and fails on a listed budget that is now met or that names no budget. The list is empty at f0ad925, where every budget is met.
      - tests/test_sizing_misses.py: test_an_unlisted_miss_fails, test_a_listed_miss_is_printed_and_passes, test_a_listed_budget_now_met_fails, test_a_listed_name_with_no_budget_fails, the limit just inside and just past on either side, and a missing, garbled or short list that fails.
    * - R20
      - hv NMOS switches on the string break the offset budget at ss_cold through their junction leakage to VSS, and narrow ones charge MC too slowly.
      - In the review an hv NMOS leaked about 0.047 fA per um of junction to VSS at ss_cold, where 0.042 fA into VC2 uses the 5 mV budget; five switches of 1 um gave about 28 mV, and five of 0.18 um in series took about 53 us to charge MC. In the sizing code's sweep of M29 alone, 0.3 um leaves 2.70 mV on VC2 after the 20 us pulse at ss_cold (3.92 mV in all), and 1 um puts 4.58 mV of offset on VC2.
      - high
-     - The fewest junctions sit on the string: of the pair, only M29's drain lies on VC2 outside the string's n-well. M29's width is taken from a sweep (0.3 to 1 um) where the worst filter offset over all corners, leakage offset plus the precharge residual, is least among the widths whose precharge still closes with 30 % less clamp current (row Z13). That was 0.45 um at step 3 (1.98 mV at ss_cold); with MC at 52 um (R15) it is 0.8 um, with 3.76 mV at ss_cold (run of 033e650). The residual is charged to the 5 mV offset budget and not to the 5 % start-up window, because it decays with the string's time constant. The string's n-well stays on VC1: M30 in a well of its own on VDD would add its junction current and give 15 mV at ss_hot.
+     - The fewest junctions sit on the string: of the pair, only M29's drain lies on VC2 outside the string's n-well. M29's width is taken from a sweep (0.3 to 1 um) where the worst filter offset over all corners, leakage offset plus the precharge residual, is least among the widths whose precharge still closes with 30 % less clamp current (row Z13). That was 0.45 um at step 3 (1.98 mV at ss_cold); with MC at 52 um (R15) it is 0.8 um, with 3.76 mV at ss_cold (run of f0ad925). The residual is charged to the 5 mV offset budget and not to the 5 % start-up window, because it decays with the string's time constant. The string's n-well stays on VC1: M30 in a well of its own on VDD would add its junction current and give 15 mV at ss_hot.
      - runs/sizing.md, sections "Width of M29" and "What the filter offset and the precharge rest on"; tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; tests/test_sizing_budgets.py, test_switch_width_takes_the_least_worst_offset_in_either_order and test_total_offset_adds_the_residual_of_either_sign.
    * - S1
      - The loop-gain probe cannot be inserted in the extracted three-port cell.
@@ -329,7 +329,7 @@ These were found by the sizing code's decks and tests at step 3. Figures are fro
    * - Z13
      - M29's gate drive at the end of the precharge is VDD minus VC1, which is VSG5 and so falls as the clamp current falls, while VDD itself does not enter. At ss_cold the residual is 0.064 mV with the simulated clamp current of 1.0 uA; with the current cut to 60 % it is 3.06 mV, beyond the 2.5 mV limit (runs/sizing.md, column "residual at 60 % clamp current").
      - medium
-     - At step 3 none: the budget held at every corner with the simulated currents. At step 4 MC grew to 52 um (R15) and 0.6 um of M29 left 4.05 mV at ss_cold with the current cut to 70 %, so the sweep of M29 now takes only widths whose precharge with 70 % of the clamp current stays within 2.5 mV at every corner: 0.8 um, with 1.25 mV at ss_cold (run of 033e650, section "Width of M29").
+     - At step 3 none: the budget held at every corner with the simulated currents. At step 4 MC grew to 52 um (R15) and 0.6 um of M29 left 4.05 mV at ss_cold with the current cut to 70 %, so the sweep of M29 now takes only widths whose precharge with 70 % of the clamp current stays within 2.5 mV at every corner: 0.8 um, with 1.25 mV at ss_cold (run of f0ad925, section "Width of M29").
      - runs/sizing.md, sections "Filter node" and "Width of M29"; tests/test_sizing_run.py, test_the_precharge_keeps_its_limit_with_30_percent_less_clamp_current_at_ss_cold; tests/test_sizing_budgets.py, test_switch_width_skips_a_width_whose_starved_precharge_misses_in_either_order and test_switch_width_without_a_robust_width_takes_the_least_offset
    * - Z14
      - The precharge transient did not resolve its own residual at ngspice's default reltol of 1e-3: at ss_cold with the clamp current cut to 0.69987 uA it read 3.97 mV, and with 0.69986 uA 1.41 mV. At reltol 1e-4, 1e-5 and 1e-6 both currents read 1.40 to 1.41 mV.

@@ -197,7 +197,7 @@ step 8 must deliver at every corner.
 | VC1 minus VC2 left 1 us after the pulse | at most 2.5 mV, and with the leakage offset at most 5 mV |
 
 runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head
-(033e650). In that run every budget is met at every corner. The PSR at 1 kHz of the core as drawn
+(f0ad925). In that run every budget is met at every corner. The PSR at 1 kHz of the core as drawn
 is -34.33 dB at worst (ff_hot, 0 uA), the least bias current 0.339 uA (sf_hot), the dropout as
 drawn at most 105 mV (ss_hot) and Iq at most 5.06 uA (ss_cold). M8 is 210 um at L = 0.2 um, M29
 is 0.8 um, MC is 52 by 52 um, the worst filter offset is 3.76 mV at ss_cold (mostly M29's drain
