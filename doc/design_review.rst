@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings on the design of the PSR enhancer and its primitive library. Each finding is given with the case that makes it fail, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R9 come from "Design review of the plan", R10 to R15, R19 and R20 from the later sections of the same record, and S1 from a second reading of "AndRailKit architecture". A case that breaks a binding row of the specification is rated high. Step numbers refer to section "Order of work" of "AndRailKit architecture". The project is at step 4 (the core as drawn, its bias core and its PSR at 1 kHz by path), so a finding whose test belongs to a later step is not covered yet. Step 4 changed sizes, tied M3's well to VDD and left M19 out, which is one of the two bias cores that "AndRailKit architecture" already allows, so it took no design review of its own. Figures quoted from runs/sizing.md come from the run of ``make sizing`` named at its head.
+This table holds the findings on the design of the PSR enhancer and its primitive library. Each finding is given with the case that makes it fail, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R17, R19 and R20 come from "Design review of the plan" and its later sections, and S1 from a second reading of "AndRailKit architecture". A case that breaks a binding row of the specification is rated high. Step numbers refer to section "Order of work" of "AndRailKit architecture". The project is at step 5 (the loop of the core: compensation, bleeder, load-step path, phase margin and load step), so a finding whose test belongs to a later step is not covered yet. Step 4 changed sizes, tied M3's well to VDD and left M19 out, which is one of the two bias cores that "AndRailKit architecture" already allows, so it took no design review of its own. Step 5 added the load-step path, which the plan leaves to this step, and its design review is in section "Review of the loop change (step 5)". Figures quoted from runs/sizing.md come from the run of ``make sizing`` named at its head.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +103,18 @@ This table holds the findings on the design of the PSR enhancer and its primitiv
      - high
      - Chosen by the split, each attempt in runs/psr_study.md. The bias ripple came from M15 and M16, whose drain at the gate of M1 follows VDD, so M16 and M18 went from 2 / 1 to 8 / 4 um per finger at the same aspect (bias path from -39 to about -49 dB, 12.0 %/V at ss_hot). The sink's output resistance at D7 came next, so M12 and M14 went to 8 / 4 um fingers. M9 at L = 2 um then took the no-load point at ff_hot, and every NMOS mirror at twice the width put the sinks deeper in weak inversion to keep the headroom at ss_cold and 500 uA. MC at 52 by 52 um (1335 um2 more) took the VC2 path at ff_hot. No cascode, bleeder or new device was drawn. The run of f0ad925 meets the budget at every point (worst -34.33 dB at ff_hot and 0 uA), with a dropout of at most 105 mV and Iq of at most 5.06 uA in the core as drawn.
      - runs/psr_study.md (command and commit at its head); runs/sizing.md, section "Core as drawn"; tests/test_sizing_core.py, test_bias_path_against_the_supply_sensitivity_times_n_vt (S_I n VT within 25 % at tt and 500 uA), test_sink_path_against_the_sink_conductance_over_gm7 and test_vc2_path_against_the_filter_corner_at_ff_hot (fc / f within 25 % at 500 uA). Not covered yet: mismatch, which the 3 dB margin is left for.
+   * - R16
+     - The loop had no phase margin at no load with the 50 pF bench load.
+     - In the review every compensation tried within about 2500 um2 of cap_cmim left 20 to 28 degrees at 0 uA, because M8 carries only M7's current there and gm8 comes close to gm7. In the sizing code's core without the bleeder and the load-step path, RM of 5 kOhm gave 50 degrees at tt and 0 uA and RM of 50 kOhm 39 degrees at tt and 500 uA (runs/loop_study.md).
+     - high
+     - A bleeder of 3.5 units of the M17 over M18 reference on VBN from VOUT (counted in Iq), RM of about 7 kOhm and CM of 3.2 pF from D7 to VOUT, and CC of 2.5 pF from VOUT into the source of M12. The phase margin budget (at least 50 degrees at every corner and at 0, 50 and 500 uA, from Tian's method at M8's gate) holds: the least is 51.4 degrees at ff_hot and 0 uA in runs/sizing.md.
+     - Sizing budget "phase margin"; tests/test_sizing_run.py, test_every_budget_is_met_with_the_committed_table; tests/test_sizing_loop.py (the return ratio against the hand solution of a two-stage loop and against an ngspice deck of it, the least margin of several crossings in either order, an unreadable loop, and the core's margin at tt and 50 uA against a loop broken with a replica load of M8's gate, within 3 degrees); tests/test_sizing_core.py for the budget just inside and just past. Not covered yet: the loop bench (step 7) and the extracted cell (step 11).
+   * - R17
+     - The undershoot is slew-limited by the sub-microampere sink of M7.
+     - In the review the undershoot for 0 to 500 uA in 1 us was 77 to 175 mV. In the sizing code's core without the load-step path it is 78.5 mV at tt and 111 mV at ss_hot with RM of 5 kOhm (runs/loop_study.md).
+     - high
+     - A load-step path (MD1 to MD6, CH, MF1 to MF7, CK) that pulls D7 down into a bucket when a replica of M7 carries less than a held share of its own current; no static current beyond the replica (0.24 to 0.68 uA) and the inverter's leakage (98 nA at ff_hot). The undershoot budget (at most 50 mV at every corner) is a listed miss: 32.7 to 47.1 mV at seven corners, 53.9 mV at fs_hot and 65.0 mV at ss_hot, beyond the undershoot row there (rows L1 and Z20).
+     - Sizing budget "undershoot" and the listed miss in andrailkit/sizing/listed_misses.toml; tests/test_sizing_step.py (the step figures of known waveforms, a garbled run, the deck against an RC load by hand, the budget just inside and past in either order); psr_enhancer:spec:undershoot stays in signoff/pending. Not covered yet: the step bench (step 8), mismatch.
    * - R19
      - ``make sizing-check`` gates CI, but a budget may be out of reach.
      - ``--check`` exited 1 on any unmet budget and pytest asserted 0, while the review found budgets of later steps (the undershoot at ff_hot, best 71.4 to 82.7 mV against 50 mV) that no studied set reaches.
@@ -341,3 +353,108 @@ These were found by the sizing code's decks and tests at step 3. Figures are fro
      - low
      - M19's current was simulated like the other sinks and entered the table (branch sum 5.74 uA). The larger current also pulled M3's well harder (R13), and at step 4 M19 was left out of the table. The hand comparison stays in the suite as a listed miss; the deck is checked instead against M19 alone at the VBN the deck reports.
      - tests/test_sizing_probe.py, test_single_device_sink_against_the_device_alone_at_vbn (within 1 %) and test_single_device_sink_against_the_ratio_of_aspects (expected to fail, listed in README, section "Tests"; against the step-4 reference it fails at tt and passes at ss_cold)
+
+Review of the loop change (step 5)
+----------------------------------
+
+The change (the compensation, the bleeder and the load-step path of rows R16 and R17, with the budgets of phase margin, undershoot and ringing) was given to one fresh reviewer with the specification and "AndRailKit architecture", as text with the device table and four runnable decks of the core at tt, ss_hot, ff_hot and ss_cold. The reviewer ran its own ngspice decks on the kit's models at the nine corners. Its undershoot figures agreed with the change's within 1 mV. It did not run a loop-gain bench, the PSR at 500 uA, mismatch or start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The undershoot breaks the undershoot row at ss_hot (64.9 mV) and the 50 mV budget at ss_hot and fs_hot (52.9 mV). At ss_hot VOUT is lowest 120 ns into the edge, before the first kick: the 50 pF alone loses about 45 mV in the first 95 ns.
+     - high
+     - Listed miss with its attempts (row Z20). A faster trip at ss_hot needs GX to rest nearer MF1's threshold, which makes MF1 leak into the pull-down at ff_hot.
+     - andrailkit/sizing/listed_misses.toml; runs/loop_study.md; psr_enhancer:spec:undershoot in signoff/pending
+   * - L2
+     - Nothing drawn set GH at power-up: GH charges only through MD5's off current, 5.0 pA at ff_hot down to 7 fA at ss_cold, which takes about 53 ms at ff_hot and 37 s at ss_cold. With GH not yet charged the undershoot was 76 mV at tt and 109 to 114 mV at the hot corners. The core's tie Rhold hid this.
+     - high
+     - MD6 (sg13_hv_nmos 0.45 / 0.45 um) from DX to GH, driven with the filter start-up pulse, is now in the table and the core (off). Its drain junction pulls GH below DX by at most 2.1 mV (ss_cold), which moves the trip away from rest (runs/sizing.md, column GH offset). MD5's resistance there (845 GOhm at tt, 6.6 GOhm at ff_hot) agrees within 3 % with the review's own figure from MD5's current over its voltage at those corners; at ss_cold the review's is three times the sizing code's small-signal figure. Not done yet: the pulse on MD6 and a settling budget for GH, which come with the start-up of step 8.
+     - runs/sizing.md, section "Loop and load step"; not covered by a gate
+   * - L3
+     - At ss_cold the detector never fires: MD1 rests 8.7 mV below VOUT, in triode, and carries 235 nA against M7's 821 nA. The 48.4 mV undershoot there is the loop's alone, 1.6 mV inside the budget (fs_cold: 31.8 mV and 551 nA against 800 nA).
+     - medium
+     - None in this step. Lowering the shift of MD4 keeps MD1 saturated at ss_cold but leaks MF1 at ff_hot, the same trade-off as L1.
+     - runs/sizing.md (undershoot 48.2 mV at ss_cold, within the budget)
+   * - L4
+     - A second step soon after a release dips far below the row: release from 8 to 9 us and a new step at 10 us give 96.9 mV at ss_hot, 89.2 mV at fs_hot, 84.6 mV at ff_hot and 56.1 mV at tt, because D7 still sits high from the release and the bucket has spent its charge.
+     - medium
+     - None in this step: the undershoot row is held from rest, and this case needs a kick that pulls D7 to a level rather than moving a fixed charge.
+     - tests/test_sizing_step.py, test_a_step_soon_after_a_release_keeps_the_undershoot_row_at_ss_hot, a listed miss (README, section "Tests")
+   * - L5
+     - After the release VOUT overshoots 73 to 78 mV at the hot corners, then dips 19 to 25 mV below its rest value and the pull-down fires again 1 to 3 times. The ringing figure over the last 5 us does not see it.
+     - low
+     - The step run now reports the dip after the release (runs/sizing.md). No limit on the overshoot is set; no row of the specification holds it.
+     - tests/test_sizing_step.py, test_dip_after_the_release_of_a_known_waveform
+   * - L6
+     - A 0 to 50 uA step fires a kick of full size, so the overshoot exceeds the undershoot: 30.4 / 38.3 mV at ss_hot, 16.8 / 36.2 mV at ff_hot.
+     - low
+     - None: both stay inside 60 mV. The bucket bounds the kick's charge, not its share of the step.
+     - not covered by a gate
+   * - L7
+     - A falling VDD edge (1.3 to 1.2 V in 1 us at 0 uA) fires one kick (VOUT dips 8 to 20 mV); back to 1.3 V VOUT overshoots up to 84 mV, then kicks a few times and settles within 7 us. No limit cycle in any supply step.
+     - low
+     - None in this step: a false kick charges the bucket and blanks the path for a few microseconds. The supply step is a case for the step bench of step 8.
+     - not covered by a gate
+   * - L8
+     - The iq row leaves little for the start-up circuits: 8.78 uA at ss_cold at 0 uA in the review (8.80 uA at 500 uA in runs/sizing.md), of which the bleeder draws 3.51 uA.
+     - medium
+     - None in this step. The start-up circuits of step 8 have about 1.2 uA, and the bleeder is the first to trim if they need more.
+     - Sizing budget "quiescent current as drawn"; the iq row at step 8
+   * - L9
+     - With the review's own nodesets, the operating points at 50 and 500 uA at ss_cold and fs_cold fell back to a transient op. Once Rhold is gone in a bench, GH hangs on 1e11 to 1e14 ohm like VC2.
+     - low
+     - The sizing code starts each load from the clamp's equations at that load and converges at every corner. The benches of step 6 must steer GH from DX with a .nodeset and take GH into the check over a decade of abstol and gmin, as R18 asks for VC2.
+     - every core run of the sizing code fails on a transient-op fallback (tests/test_sizing_core.py, test_a_transient_op_is_no_operating_point); the benches at step 6
+
+Findings while sizing the loop (step 5)
+---------------------------------------
+
+These were found by the sizing code's core, by its tests and by the study of runs/loop_study.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z16
+     - With the slow path's gate on VBN, GH followed DX upward through the slow path whenever the replica's current rose after a kick, so MD2 then held more than MD1 carried at rest and the loop limit-cycled after the release (69 mV peak to peak at tt and 87 mV at ss_hot with RM of 5 kOhm).
+     - high
+     - MD5's gate and well are on DX, so that MD5 conducts only its off current while GH is below DX.
+     - Sizing budget "release ringing" (at most 0.07 mV in runs/sizing.md); tests/test_sizing_step.py for the budget
+   * - Z17
+     - An lv PMOS inverter (1.5 / 0.25 um) from VDD leaked 0.7 to 1.9 uA at rest at ff_hot, sf_hot and fs_hot, where GX rests lowest; the pull-down conducted at rest, the dropout at 500 uA fell to 45 mV and the loop rang 36 to 94 mV. Two lv PMOS in series still leaked 1.0 to 1.2 uA at ff_hot.
+     - high
+     - MF1 is an sg13_hv_pmos of 2 / 0.45 um; it leaks 98 nA at ff_hot.
+     - runs/sizing.md, column inverter; runs/loop_study.md
+   * - Z18
+     - An inductor tie on GH beside the one on VC2 stopped the transient on a time step too small (ff_hot at 1e13 H, ss_cold at 1e9 H), and at 1e9 H it formed an LC with CH at 8 kHz inside the loop, so that Tian's phase at 10 Hz read 166 degrees at sf_cold.
+     - medium
+     - GH is tied to DX by 1e10 ohm in the core, a hold time of 4 ms. loop.margins fails on a loop whose phase at the start of the sweep is more than 45 degrees from zero.
+     - tests/test_sizing_loop.py, test_a_loop_that_cannot_be_read_fails
+   * - Z19
+     - RM of 20 kOhm isolated CM from D7 for tens of nanoseconds, so one kick moved D7 by 0.33 V, M8 overdrove VOUT 50 mV above rest during the edge and the detector kicked every 100 ns (tt, undershoot 45 mV).
+     - medium
+     - A smaller RM, so that CM takes part of each kick: RM of 5 kOhm with the same path gave 26 mV at tt (and the limit cycle of row Z16). RM of about 7 kOhm is drawn.
+     - runs/loop_study.md
+   * - Z20
+     - MD4 sets where GX rests. At 1 / 1 um the undershoot at ss_hot was 56.4 mV, but MF1 leaked 309 nA at ff_hot, the PSR at 1 kHz there was -30.6 dB and the phase margin at 0 uA 45 degrees; at 0.3 / 4 um the budgets at ff_hot held and ss_hot reached 72.2 mV.
+     - high
+     - MD4 at 0.3 / 2 um holds the PSR paths and phase margin budgets at ff_hot (-33.5 dB, 51.4 degrees), and the undershoot budget is a listed miss with its attempts.
+     - andrailkit/sizing/listed_misses.toml; runs/loop_study.md
+   * - Z21
+     - With MF1 at 4 um and MD4 at 0.3 / 4 um, the step at fs_cold left VOUT 670 mV low at the end of the hold and ss_cold rang 18 mV: a stronger inverter latched the path in a state the loop did not leave.
+     - medium
+     - MF1 stays at 2 um. The ringing budget and the settled drop in runs/sizing.md show such a latch at every corner.
+     - Sizing budget "release ringing"; runs/sizing.md, column settled drop

@@ -20,14 +20,16 @@ def runs_in_tmp(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "ihp-sg13g2")
 
 
-def figures(psr=-36.0, ibias=0.5e-6, dropout=0.09, iq=4e-6):
-    return {"psr": psr, "ibias": ibias, "dropout": dropout, "iq": iq}
+def figures(psr=-36.0, ibias=0.5e-6, dropout=0.09, iq=4e-6, pm=60.0):
+    return {"psr": psr, "ibias": ibias, "dropout": dropout, "iq": iq, "pm": pm}
 
 
 def result(corner, **by_load):
-    """CornerFigures holding only the core's figures, keyed by load in uA."""
+    """CornerFigures holding only the core's figures, keyed by load in uA, and a load step
+    that meets its budgets."""
     loads = {float(load[1:]) * 1e-6: values for load, values in by_load.items()}
-    return CornerFigures(corner, 27.0, {"core": {"loads": loads}})
+    return CornerFigures(corner, 27.0, {"core": {"loads": loads, "step": {
+        "undershoot": 0.03, "ringing": 0.0}}})
 
 
 def core_budget(name, results):
@@ -41,6 +43,7 @@ def core_budget(name, results):
     ("bias core", "ibias", "min", bud.BIAS_FLOOR),
     ("dropout as drawn", "dropout", "max", bud.DROPOUT_LIMIT),
     ("quiescent current as drawn", "iq", "max", bud.IQ_LIMIT),
+    ("phase margin", "pm", "min", bud.PHASE_MARGIN_LIMIT),
 ])
 def test_each_core_budget_just_inside_and_just_past(name, key, sense, limit):
     step = abs(limit) * 1e-3
@@ -241,3 +244,24 @@ def test_vc2_path_against_the_filter_corner_at_ff_hot(ff_hot_figures):
     full = values["core"]["loads"][analysis.CURRENTS.load_max]
     hand = values["filter_corner"] / core.FREQUENCY
     assert abs(full["paths"]["vc2"]) == pytest.approx(hand, rel=0.25)
+
+
+def part_result(name, branches):
+    values = {"filter_offset": 1e-3, "filter_corner": 1.0, "headroom": 0.05, "width_least": 100.0,
+              "width_greatest": 400.0, "residual": 1e-4, "iq_branches": branches}
+    return CornerFigures(name, 27.0, values)
+
+
+def test_the_quiescent_current_budget_fails_without_the_branches_of_the_core():
+    # a corner evaluated without the core lacks the bleeder and the load-step branches: the
+    # branch sum fails there, and the budgets that need no core still read
+    full = {"bias": 1e-6, **{name: 1e-6 for name in analysis.IQ_FROM_CORE}}
+    devices = read_sizes()
+    for order in ((full, {"bias": 1e-6}), ({"bias": 1e-6}, full)):
+        results = [part_result("tt", order[0]), part_result("ss_cold", order[1])]
+        budgets = {b.name: b for b in analysis.part_budgets(results, devices)}
+        assert not budgets["quiescent current"].met()
+        assert budgets["quiescent current"].worst().value == math.inf
+        assert budgets["M8 least width"].met()
+    budgets = {b.name: b for b in analysis.part_budgets([part_result("tt", full)], devices)}
+    assert budgets["quiescent current"].met()

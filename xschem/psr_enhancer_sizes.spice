@@ -1,6 +1,6 @@
 * psr_enhancer device table
 * generated file, do not edit: written by python -m andrailkit.sizing
-* Command: `python -m andrailkit.sizing --jobs 8` at commit f0ad925, 9 corners in 198 s.
+* Command: `python -m andrailkit.sizing --jobs 8` at commit c70db10 with uncommitted changes under src, 9 corners in 174 s.
 * w is the total width (every finger), l the length; a cap_cmim or rppd has w and l only
 * a device's model and role stand in the sizing code's table (andrailkit.sizing.design)
 .param m1_w=2u m1_l=0.5u m1_ng=1
@@ -40,8 +40,25 @@
 .param m30_w=1u m30_l=0.45u m30_ng=1
 .param c2_w=26u c2_l=26u
 .param c1_w=8u c1_l=8u
-.param rm_w=0.5u rm_l=10u
-.param cm_w=26u cm_l=26u
+.param rm_w=0.5u rm_l=13.5u
+.param cm_w=46u cm_l=46u
 .param cc_w=41u cc_l=41u
+.param mb1_w=14u mb1_l=4u mb1_ng=2
+.param mb2_w=56u mb2_l=4u mb2_ng=7
+.param md1_w=40u md1_l=0.5u md1_ng=4
+.param md2_w=6u md2_l=4u md2_ng=12
+.param md3_w=0.5u md3_l=4u md3_ng=1
+.param md4_w=0.3u md4_l=2u md4_ng=1
+.param md5_w=0.15u md5_l=10u md5_ng=1
+.param ch_w=16u ch_l=16u
+.param md6_w=0.45u md6_l=0.45u md6_ng=1
+.param mf1_w=2u mf1_l=0.45u mf1_ng=1
+.param mf2_w=4u mf2_l=1u mf2_ng=1
+.param mf3_w=0.15u mf3_l=1u mf3_ng=1
+.param mf4_w=3u mf4_l=0.5u mf4_ng=1
+.param mf5_w=2u mf5_l=0.25u mf5_ng=1
+.param mf6_w=0.5u mf6_l=4u mf6_ng=1
+.param mf7_w=0.5u mf7_l=2u mf7_ng=1
+.param ck_w=26u ck_l=26u
 * undersized_pass_dropout: M8 with half the least width that carries 500 uA within 150 mV at ss and -20 C, rounded down to whole fingers
 .param m8fault_ng=8

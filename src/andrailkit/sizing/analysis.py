@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from . import budgets as bud
-from . import core, probe
+from . import core, loop, probe, step
 from .design import (BIAS_TARGET, CURRENTS, DEVICES, DROPOUT_TARGET, PULSE_EDGE, PULSE_WIDTH,
                      composite_aspect, table, with_size)
 from .equations import ctat_bias_eq9, dropout_solved, paper_lambda
@@ -244,7 +244,24 @@ def filter_alternatives(devices, corner, values, header=None):
             "residual_five_pmos": five["residual"], "residual_low_clamp": starved["residual"]}
 
 
+def hold_node(devices, corner, diode, header=None):
+    """The slow path's resistance at rest and the shift of GH that MD6's drain junction, the
+    one junction on GH outside MD5's well, drives through it. The junction pulls GH below DX,
+    which moves the trip away from the rest point."""
+    parts = table(devices)
+    md5, md6 = parts["MD5"], parts["MD6"]
+    resistance = probe.string_resistance(md5.model, md5.w, md5.l, 1, corner, diode,
+                                         well="common", header=header)
+    junction = probe.drain_leakage(md6.model, md6.w, md6.l, corner, diode, 0.0, 0.0, ng=md6.ng,
+                                   header=header)
+    return {"r_hold": resistance, "junction_md6": junction, "hold_offset": junction * resistance}
+
+
 CORE_LOADS = (0.0, 50e-6, CURRENTS.load_max)
+
+# branches of the quiescent-current table that only the core as drawn gives
+IQ_FROM_CORE = {"bleeder (MB1, MB2)": "ibleeder", "load-step replica (MD1)": "ireplica",
+                "load-step inverter (MF1)": "iinverter"}
 
 
 def _guess(corner, values, figures):
@@ -254,7 +271,8 @@ def _guess(corner, values, figures):
 
 
 def core_at(devices, corner, values, header=None):
-    """The core as drawn at every load of CORE_LOADS: operating point and PSR paths at 1 kHz.
+    """The core as drawn at every load of CORE_LOADS: operating point, PSR paths at 1 kHz and
+    phase margin, and the load step from the least to the greatest load.
 
     Each operating point starts from the clamp's equations at that load.
     """
@@ -265,8 +283,13 @@ def core_at(devices, corner, values, header=None):
                                      header=header)
         guess = {node: point[node] for node in ("vout", "vc1", "vbn", "g", "d7", "g8")}
         paths = core.psr_paths(devices, corner, load, guess, point["icontrol"], header=header)
-        loads[load] = {**point, **paths}
-    return {"loads": loads}
+        margins = loop.phase_margin(devices, corner, load, guess, header=header)
+        loads[load] = {**point, **paths, "guess": guess, "pm": margins["pm"],
+                       "unity": margins["unity"], "loop_dc_gain": margins["dc_gain"],
+                       "crossings": margins["crossings"]}
+    low, high = min(CORE_LOADS), max(CORE_LOADS)
+    stepped = step.load_step(devices, corner, low, high, loads[low]["guess"], header=header)
+    return {"loads": loads, "step": stepped}
 
 
 def at_corner(devices, corner, header=None, alternatives=True):
@@ -302,6 +325,7 @@ def at_corner(devices, corner, header=None, alternatives=True):
     if alternatives:
         values.update(filter_alternatives(devices, corner, values, header))
         values["core"] = core_at(devices, corner, values, header)
+        values.update(hold_node(devices, corner, values["core"]["loads"][0.0]["dx"], header))
 
     # quiescent branches
     off = {}
@@ -318,6 +342,11 @@ def at_corner(devices, corner, header=None, alternatives=True):
         "start-up devices, off": off["M20"] + off["M21"] + off["M22"]
         + 3 * (off["M23"] + off["M24"]),
     }
+    # the bleeder and the load-step path, read from the core as drawn at its loads
+    if "core" in values:
+        loads = values["core"]["loads"].values()
+        values["iq_branches"].update({
+            name: max(figures[key] for figures in loads) for name, key in IQ_FROM_CORE.items()})
     return CornerFigures(corner.name, corner.temp, values)
 
 
@@ -486,12 +515,12 @@ def choose(corners, jobs=2):
                                                             "switch": switches}
 
 
-CORE_KEYS = ("psr", "dropout", "iq", "ibias")
+CORE_KEYS = ("psr", "dropout", "iq", "ibias", "pm")
 
 
 def core_budgets(results):
     """The budgets of the core as drawn, over every corner and load."""
-    core_rows = {key: [] for key in ("psr", "dropout", "iq")}
+    core_rows = {key: [] for key in ("psr", "dropout", "iq", "pm")}
     bias_rows = []
     for result in results:
         loads = result.values.get("core", {}).get("loads")
@@ -507,11 +536,23 @@ def core_budgets(results):
                 core_rows[key].append(bud.Row(where, figures[key], figures))
         least = min(loads.values(), key=lambda figures: figures["ibias"])
         bias_rows.append(bud.Row(result.corner, least["ibias"], least))
+    step_rows = {key: [] for key in ("undershoot", "ringing")}
+    for result in results:
+        stepped = result.values["core"].get("step")
+        if not stepped:
+            raise SizingError(f"{result.corner}: the load step of the core was not simulated")
+        for key in step_rows:
+            if key not in stepped:
+                raise SizingError(f"{result.corner}: the load step gave no {key}")
+            step_rows[key].append(bud.Row(result.corner, stepped[key], stepped))
     return [
         bud.Budget("bias core", "uA", bud.BIAS_FLOOR, "min", bias_rows, 1e-6),
         bud.Budget("PSR paths", "dB", bud.PSR_CORE_LIMIT_DB, "max", core_rows["psr"]),
         bud.Budget("dropout as drawn", "mV", bud.DROPOUT_LIMIT, "max", core_rows["dropout"], 1e-3),
         bud.Budget("quiescent current as drawn", "uA", bud.IQ_LIMIT, "max", core_rows["iq"], 1e-6),
+        bud.Budget("phase margin", "deg", bud.PHASE_MARGIN_LIMIT, "min", core_rows["pm"]),
+        bud.Budget("undershoot", "mV", bud.UNDERSHOOT_LIMIT, "max", step_rows["undershoot"], 1e-3),
+        bud.Budget("release ringing", "mV", bud.RINGING_LIMIT, "max", step_rows["ringing"], 1e-3),
     ]
 
 
@@ -526,7 +567,10 @@ def part_budgets(results, devices):
             for key in ("filter_offset", "filter_corner", "headroom", "width_least",
                         "width_greatest")}
     residual = [bud.Row(result.corner, abs(result.values["residual"])) for result in results]
-    iq_total = [bud.Row(result.corner, sum(result.values["iq_branches"].values()))
+    # a corner whose core was not simulated lacks the bleeder and the load-step branches, and
+    # its sum counts as unbounded, so the budget fails there while the other budgets still read
+    iq_total = [bud.Row(result.corner, sum(result.values["iq_branches"].values())
+                        if set(IQ_FROM_CORE) <= set(result.values["iq_branches"]) else math.inf)
                 for result in results]
     return [
         bud.Budget("filter offset", "mV", bud.FILTER_OFFSET_LIMIT, "max", rows["filter_offset"], 1e-3),

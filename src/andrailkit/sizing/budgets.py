@@ -21,6 +21,12 @@ PSR_CORE_LIMIT_DB = PSR_1K_LIMIT_DB - PSR_CORE_MARGIN_DB
 # half of that the sizing no longer describes the block.
 BIAS_FLOOR = 0.25e-6
 LEAK_FRACTION = 0.5          # M8's leakage against the control current at no load
+# the core's loop and load step, each with a margin for the extracted cell
+PHASE_MARGIN_LIMIT = 50.0    # degrees; the specification's phase_margin row is 45
+UNDERSHOOT_LIMIT = 0.050     # V; the specification's undershoot row is 60 mV
+# V peak to peak over the last 5 us of the step run, 20 us after the release; a fast path
+# that trips again on its own ring limit-cycles, and the core at rest rings by far less
+RINGING_LIMIT = 0.002
 
 
 def filter_corner_limit(limit_db=PSR_1K_LIMIT_DB, margin_db=PSR_MARGIN_DB, frequency=1e3):

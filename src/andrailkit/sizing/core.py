@@ -10,7 +10,7 @@ from .probe import _check_corner, _check_table_device, _deck, _line
 GROUPS = {
     "bias": "Vbias",      # M1, M4, M3 (and M3's well): ripple of the bias current, through the sinks
     "clamp": "Vclamp",    # M5, M6, M10 and M30's gate: VC1 follows VDD, the string filters it onto VC2
-    "pass": "Vpass",      # M8: what the loop leaves of the ripple at M8's source
+    "pass": "Vpass",      # M8 and MF1: what the loop leaves of the ripple at M8's source
 }
 WELL3 = ("vdd", "m19")
 
@@ -21,6 +21,20 @@ FREQUENCY = 1e3
 # on VC1 through an inductor. At 1 kHz its admittance is 1e-3 of the string's at ss_cold; the
 # offset it leaves out is the filter offset budget's.
 TIE_HENRY = 1e13
+
+# GH is held on CH through MD5, a pseudo-resistor of 1e9 to 1e14 ohm that carries no current at
+# rest, and MD6 sets it on DX during the filter start-up pulse, which the core leaves out. Here
+# GH is tied to DX by a resistor, the state that the pulse leaves. An inductor tie as on VC2
+# made an LC with CH inside the loop (8 kHz at 1e9 H) and stopped the transient on a time step
+# too small at ss_cold and ff_hot. The resistor sets a hold time of 4 ms, well above the 22 us
+# of the step, and leaves GH within 0.01 mV of DX at ff_hot.
+HOLD_OHM = 1e10
+
+# load step: the rise starts at STEP_START, and the fall ends STEP_TAIL before the run does
+STEP_START = 2e-6
+STEP_EDGE = 1e-6
+STEP_HOLD = 20e-6
+STEP_TAIL = 20e-6
 
 # a bias core whose current falls below this share of BIAS_TARGET has found its zero-current state
 ZERO_STATE = 0.1
@@ -43,12 +57,14 @@ def _group_sources(vdd):
     return "".join(f"{source} vdd_{group} 0 {vdd:.6g} ac 0\n" for group, source in GROUPS.items())
 
 
-def netlist(devices, corner, load, well3="vdd", ideal_sink=None):
-    """The output core and the CTAT bias core as drawn, without the start-up circuits and the
-    compensation, loaded by a current source and 50 pF.
+def netlist(devices, corner, load, well3="vdd", ideal_sink=None, loop_probe=False, step=None):
+    """The output core and the CTAT bias core as drawn, with the compensation, the bleeder and
+    the load-step path, without the start-up circuits, loaded by a current source and 50 pF.
 
     M3's well is on VDD (well3="vdd") or on M19's drain (well3="m19"). ideal_sink puts a DC
-    source of that many amps in place of M11 and M12.
+    source of that many amps in place of M11 and M12, and CC then ends on VSS. loop_probe breaks
+    the loop at M8's gate with the sources of Tian's method (Vlp in series, Ilp into G8). step
+    is the load the current source steps to and back, starting from load.
     """
     _check_corner(corner)
     if well3 not in WELL3:
@@ -56,14 +72,24 @@ def netlist(devices, corner, load, well3="vdd", ideal_sink=None):
     if not load >= 0:
         raise ValueError(f"load {load} A must not be negative")
     parts = table(devices)
-    for name, sign in (("M1", -1), ("M2", -1), ("M3", -1), ("M4", -1), ("M5", -1), ("M6", -1),
-                       ("M7", -1), ("M8", -1), ("M9", -1), ("M10", -1), ("M11", 1), ("M12", 1),
-                       ("M13", 1), ("M14", 1), ("M15", 1), ("M16", 1), ("M17", 1), ("M18", 1),
-                       ("M29", 1), ("M30", -1)) + ((("M19", 1),) if well3 == "m19" else ()):
+    signs = (("M1", -1), ("M2", -1), ("M3", -1), ("M4", -1), ("M5", -1), ("M6", -1),
+             ("M7", -1), ("M8", -1), ("M9", -1), ("M10", -1), ("M11", 1), ("M12", 1),
+             ("M13", 1), ("M14", 1), ("M15", 1), ("M16", 1), ("M17", 1), ("M18", 1),
+             ("M29", 1), ("M30", -1), ("MB1", 1), ("MB2", 1), ("MD1", -1), ("MD2", 1),
+             ("MD3", 1), ("MD4", -1), ("MD5", -1), ("MD6", 1), ("MF1", -1), ("MF2", 1),
+             ("MF3", 1), ("MF4", 1), ("MF5", 1), ("MF6", 1), ("MF7", 1))
+    for name, sign in signs + ((("M19", 1),) if well3 == "m19" else ()):
         if name not in parts:
             raise SizingError(f"the device table has no {name}")
         _check_table_device(parts[name], corner, sign)
+    for name in ("RM", "CM", "CC", "CH", "CK"):
+        if name not in parts:
+            raise SizingError(f"the device table has no {name}")
+    if step is not None and not step > load:
+        raise ValueError(f"load step to {step} A must rise above the load of {load} A")
     line = lambda name, d, g, s, b: _line(name, d, g, s, b, parts[name])
+    cap = lambda name, a, b: (f"X{name} {a} {b} cap_cmim w={parts[name].w:.6g}e-6 "
+                              f"l={parts[name].l:.6g}e-6\n")
     well = "vdd_bias" if well3 == "vdd" else "w3"
 
     # bias core
@@ -96,18 +122,51 @@ def netlist(devices, corner, load, well3="vdd", ideal_sink=None):
         if not ideal_sink > 0:
             raise ValueError(f"ideal sink current {ideal_sink} A must be positive")
         body += f"Isink d7 0 {ideal_sink:.9g}\n"
+    gate8 = "g8m" if loop_probe else "g8"
     body += (line("M10", "g8", "vc1", "vdd_clamp", "vdd_clamp") + line("M9", "0", "d7", "g8", "g8")
-             + line("M8", "vout", "g8", "vdd_pass", "vdd_pass")
-             + f"Iload vout 0 {load:.6g}\nCload vout 0 {LOAD_CAP:g}\n")
-    return body
+             + line("M8", "vout", gate8, "vdd_pass", "vdd_pass"))
+    if loop_probe:
+        body += "Vlp g8m g8 0 ac 0\nIlp 0 g8 0 ac 0\n"
+
+    # compensation and bleeder
+    rm = parts["RM"]
+    body += (f"XRM d7 rm 0 rppd w={rm.w:.6g}e-6 l={rm.l:.6g}e-6\n" + cap("CM", "rm", "vout")
+             + cap("CC", "vout", "r11" if ideal_sink is None else "0")
+             + line("MB2", "vout", "vbn", "rb", "0") + line("MB1", "rb", "vbn", "0", "0"))
+
+    # load-step detector: MD1 copies M7, MD2 holds its share of MD1's current on CH, and GX
+    # falls once MD1 carries less than MD2 holds
+    body += (line("MD1", "gx", "vc2", "vout", "vout") + line("MD2", "gx", "gh", "0", "0")
+             + line("MD4", "dx", "dx", "gx", "gx") + line("MD3", "dx", "dx", "0", "0")
+             + line("MD5", "gh", "dx", "dx", "dx") + line("MD6", "gh", "0", "dx", "0")
+             + cap("CH", "gh", "0")
+             + f"Rhold dx gh {HOLD_OHM:g}\n")
+
+    # load-step pull-down: the inverter drives a mirror that pulls D7 into the bucket CK
+    body += (line("MF1", "inv", "gx", "vdd_pass", "vdd_pass") + line("MF2", "inv", "vbn", "0", "0")
+             + line("MF3", "inv", "inv", "0", "0") + line("MF4", "d7", "inv", "ck", "0")
+             + line("MF5", "inv", "ck", "0", "0") + line("MF6", "ck", "vbn", "0", "0")
+             + line("MF7", "ck", "inv", "0", "0") + cap("CK", "ck", "0"))
+
+    if step is None:
+        body += f"Iload vout 0 {load:.6g}\n"
+    else:
+        rise, high = STEP_START + STEP_EDGE, STEP_START + STEP_EDGE + STEP_HOLD
+        body += (f"Iload vout 0 pwl(0 {load:.6g} {STEP_START:g} {load:.6g} {rise:g} {step:.6g} "
+                 f"{high:g} {step:.6g} {high + STEP_EDGE:g} {load:.6g})\n")
+    return body + f"Cload vout 0 {LOAD_CAP:g}\n"
 
 
 # inner nodes that the guess does not name: the string's nodes sit on VC1, the nodes between
 # the composite halves of M1 and M4 and of M5 and M6 sit a weak-inversion drop below VDD,
-# M3's drain a VSD3 below it and the nodes between the stacked sinks near ground
+# M3's drain a VSD3 below it and the nodes between the stacked sinks near ground; the
+# detector's diode DX and GH an hv NMOS threshold up, GX a VSG above them, and the inverter's
+# output and the bucket near ground
 INNER_DROP = 0.05
 VSD3_GUESS = 0.15
 SINK_MID = 0.1
+DIODE_GUESS = 0.6
+SHIFT_GUESS = 0.35
 
 
 def full_guess(guess, vdd, units=5):
@@ -117,7 +176,9 @@ def full_guess(guess, vdd, units=5):
         raise SizingError(f"the operating-point guess has no {', '.join(missing)}")
     full = {"vc2": guess["vc1"], **{f"n{index}": guess["vc1"] for index in range(1, units)},
             "m1": vdd - INNER_DROP, "m5": vdd - INNER_DROP, "x": vdd - VSD3_GUESS,
-            **{f"r{index}": SINK_MID for index in (11, 13, 15, 17)}}
+            **{f"r{index}": SINK_MID for index in (11, 13, 15, 17)}, "rb": SINK_MID,
+            "rm": guess["d7"], "dx": DIODE_GUESS, "gh": DIODE_GUESS,
+            "gx": DIODE_GUESS + SHIFT_GUESS, "inv": 0.0, "ck": 0.0}
     full.update(guess)
     return full
 
@@ -130,14 +191,20 @@ def _nodesets(guess):
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()) + "\n"
 
 
-OP_FIGURES = ("vout", "vc1", "vc2", "vbn", "g", "d7", "g8", "x", "w3", "ibias", "icontrol",
-              "isupply")
+OP_FIGURES = ("vout", "vc1", "vc2", "vbn", "g", "d7", "g8", "x", "w3", "gx", "dx", "inv",
+              "ibias", "icontrol", "ibleeder", "ireplica", "iinverter", "ipulldown", "isupply")
+
+# a 0 V source in the drain of each, to read its current; a PMOS's current leaves its drain
+AMMETERS = {"M18": "ibias", "M12": "icontrol", "MB2": "ibleeder", "MD1": "ireplica",
+            "MF1": "iinverter", "MF4": "ipulldown"}
+PMOS_AMMETERS = ("MD1", "MF1")
 
 
 def _op_control(well3):
     return ("op\n"
             "let vout = v(vout)\nlet vc1 = v(vc1)\nlet vc2 = v(vc2)\nlet vbn = v(vbn)\n"
             "let g = v(g)\nlet d7 = v(d7)\nlet g8 = v(g8)\nlet x = v(x)\n"
+            "let gx = v(gx)\nlet dx = v(dx)\nlet inv = v(inv)\n"
             f"let w3 = {'v(vdd_bias)' if well3 == 'vdd' else 'v(w3)'}\n"
             "let isupply = -(i(Vbias) + i(Vclamp) + i(Vpass))\n")
 
@@ -154,8 +221,9 @@ def operating_point(devices, corner, load, guess, well3="vdd", header=None):
     body = netlist(devices, corner, load, well3)
     body = _ammeters(body)
     control = (_op_control(well3)
-               + "let ibias = i(Vam18)\nlet icontrol = i(Vam12)\n"
-               "print " + " ".join(OP_FIGURES) + "\n")
+               + "".join(f"let {figure} = {'-' if name in PMOS_AMMETERS else ''}i(Vam{name})\n"
+                         for name, figure in AMMETERS.items())
+               + "print " + " ".join(OP_FIGURES) + "\n")
     name = f"core-op-{well3}-{load * 1e6:g}u-{corner.name}"
     nodes = full_guess(guess, corner.vdd, units(devices))
     deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
@@ -172,13 +240,13 @@ def operating_point(devices, corner, load, guess, well3="vdd", header=None):
 
 
 def _ammeters(body):
-    """A 0 V source in the drain of M18 and of M12, to read the bias and control currents."""
+    """A 0 V source in the drain of each device of AMMETERS."""
     lines = []
     for text in body.splitlines():
         words = text.split()
-        if words and words[0] in ("XM18", "XM12"):
+        if words and words[0][1:] in AMMETERS:
             drain = words[1]
-            tag = words[0][2:]
+            tag = words[0][1:]
             lines.append(f"Vam{tag} {drain} am{tag} 0")
             words[1] = f"am{tag}"
             text = " ".join(words)

@@ -77,9 +77,35 @@ DEVICES = (
     Device("C2", "cap_cmim", 26.0, 26.0, 1, "filter start-up", "pulse capacitor"),
     Device("C1", "cap_cmim", 8.0, 8.0, 1, "bias start-up", "start-up capacitor"),
     # compensation
-    Device("RM", "rppd", 0.5, 10.0, 1, "compensation", "Miller resistor"),
-    Device("CM", "cap_cmim", 26.0, 26.0, 1, "compensation", "Miller capacitor"),
-    Device("CC", "cap_cmim", 41.0, 41.0, 1, "compensation", "cascode compensation capacitor"),
+    Device("RM", "rppd", 0.5, 13.5, 1, "compensation", "Miller resistor, from D7 to CM"),
+    Device("CM", "cap_cmim", 46.0, 46.0, 1, "compensation", "Miller capacitor, from RM to VOUT"),
+    Device("CC", "cap_cmim", 41.0, 41.0, 1, "compensation",
+           "cascode compensation capacitor, from VOUT to the source of M12"),
+    # bleeder: 3.5 units of the M17 over M18 reference on VBN
+    Device("MB1", LV_N, 7.0, 4.0, 2, "bleeder", "bottom of the bleeder on VOUT"),
+    Device("MB2", LV_N, 8.0, 4.0, 7, "bleeder", "cascode of MB1, drain on VOUT"),
+    # load-step detector
+    Device("MD1", HV_P, 10.0, 0.5, 4, "load-step detector", "replica of M7 on VC2 and VOUT, drain on GX"),
+    Device("MD2", HV_N, 0.5, 4.0, 12, "load-step detector", "held mirror on GX, gate on GH"),
+    Device("MD3", HV_N, 0.5, 4.0, 1, "load-step detector", "diode of the held mirror, on DX"),
+    Device("MD4", LV_P, 0.3, 2.0, 1, "load-step detector", "level shift from GX down to DX, diode"),
+    Device("MD5", LV_P, 0.15, 10.0, 1, "load-step detector",
+           "slow path from DX to GH, gate and well on DX"),
+    Device("CH", "cap_cmim", 16.0, 16.0, 1, "load-step detector", "hold capacitor on GH"),
+    Device("MD6", HV_N, 0.45, 0.45, 1, "load-step detector",
+           "precharge switch from DX to GH, gate at VDD during the filter start-up pulse"),
+    # load-step pull-down
+    Device("MF1", HV_P, 2.0, 0.45, 1, "load-step pull-down", "inverter from VDD, gate on GX"),
+    Device("MF2", LV_N, 4.0, 1.0, 1, "load-step pull-down",
+           "sinks the inverter's rest leakage, gate on VBN"),
+    Device("MF3", LV_N, 0.15, 1.0, 1, "load-step pull-down", "diode of the pull-down"),
+    Device("MF4", LV_N, 3.0, 0.5, 1, "load-step pull-down", "pull-down from D7 into the bucket"),
+    Device("MF5", LV_N, 2.0, 0.25, 1, "load-step pull-down",
+           "holds the pull-down off while the bucket is charged"),
+    Device("MF6", LV_N, 0.5, 4.0, 1, "load-step pull-down", "empties the bucket, gate on VBN"),
+    Device("MF7", LV_N, 0.5, 2.0, 1, "load-step pull-down",
+           "empties the bucket while the pull-down is on"),
+    Device("CK", "cap_cmim", 26.0, 26.0, 1, "load-step pull-down", "bucket on the pull-down's source"),
 )
 
 CURRENTS = Currents()

@@ -1,6 +1,6 @@
 """runs/sizing.md: the budgets over the locked corners with the chosen sizes."""
 from . import budgets as bud
-from . import core
+from . import core, loop, step
 from .analysis import LOW_CLAMP, PASS_WINDOW, STARVED_CLAMP
 from .design import CURRENTS, PULSE_EDGE, PULSE_WIDTH, table
 from .tables import device_rows
@@ -56,6 +56,52 @@ def core_section(results):
     return lines
 
 
+def loop_section(results):
+    lines = ["", "## Loop and load step", "",
+             "The loop is broken at M8's gate and its return ratio found by Tian's method: one "
+             "run with a voltage in series with the gate and one with a current into the node "
+             "that drives it (M9's source), both of 1 in an .ac from "
+             f"{loop.START_HZ:g} Hz to {loop.STOP_HZ:g} Hz. The phase margin is the least over "
+             "every unity-gain crossing. The load step goes from 0 to "
+             f"{CURRENTS.load_max * 1e6:g} uA in {core.STEP_EDGE * 1e6:g} us, holds "
+             f"{core.STEP_HOLD * 1e6:g} us and falls back in {core.STEP_EDGE * 1e6:g} us. The "
+             "undershoot is VOUT's mean before the step less its least value while the load is "
+             "high, the overshoot VOUT's greatest value after the release less its last, and the "
+             f"ringing VOUT's swing over the last {step.RING_WINDOW * 1e6:g} us of the run, "
+             f"{core.STEP_TAIL * 1e6:g} us after the release. The currents are those of MB2 "
+             "(bleeder), MD1 (replica), MF1 (inverter) and MF4 (pull-down) at rest with no load.",
+             ""]
+    rows = []
+    for result in results:
+        loads = result.values["core"]["loads"]
+        stepped = result.values["core"]["step"]
+        idle = loads[min(loads)]
+        rows.append((result.corner,
+                     " / ".join(f"{loads[load]['pm']:.1f}" for load in sorted(loads)),
+                     " / ".join(_cell(loads[load]["unity"], 1e6) for load in sorted(loads)),
+                     _cell(stepped["undershoot"], 1e-3), _cell(stepped["drop"], 1e-3),
+                     _cell(stepped["overshoot"], 1e-3), _cell(stepped["dip_after_release"], 1e-3),
+                     _cell(stepped["ringing"], 1e-3),
+                     _cell(idle["ibleeder"], 1e-6), _cell(idle["ireplica"], 1e-6),
+                     _cell(idle["iinverter"], 1e-9), _cell(idle["ipulldown"], 1e-9),
+                     _cell(idle["gx"], 1e-3), _cell(result.values["r_hold"] / 1e9),
+                     _cell(result.values["hold_offset"], 1e-3)))
+    loads = " / ".join(f"{load * 1e6:g}" for load in sorted(results[0].values["core"]["loads"]))
+    lines += _table(("Corner", f"PM deg at {loads} uA", "unity MHz", "undershoot mV",
+                     "settled drop mV", "overshoot mV", "dip after release mV", "ringing mV",
+                     "bleeder uA", "replica uA", "inverter nA", "pull-down nA", "GX mV",
+                     "MD5 GOhm", "GH offset mV"), rows)
+    lines += ["", "The dip after the release is VOUT's last value less its least value after "
+              "the release, where the pull-down fires again as VOUT comes back from its "
+              "overshoot. MD5 is the slow path's small-signal resistance at rest, and the GH "
+              "offset is MD6's drain junction current times it: the junction pulls GH below DX, "
+              "which moves the trip away from the rest point and does not trip the detector. "
+              "The core ties GH to DX by "
+              f"{core.HOLD_OHM:g} ohm for the operating point, as the precharge through MD6 "
+              "leaves it, so neither figure enters the core's runs."]
+    return lines
+
+
 def render(devices, results, budget_list, fault, provenance, candidates=None, listed=()):
     parts = table(devices)
     candidates = candidates or {}
@@ -72,8 +118,9 @@ def render(devices, results, budget_list, fault, provenance, candidates=None, li
              "clamp's sink current, each at the drain voltage that the clamp leaves it. The filter "
              "start-up switches are simulated charging MC through a pulse. "
              "The core as drawn (the bias core, M5 and M6, the string and MC, M7, the sinks, M9, "
-             "M10 and M8) is also simulated as one netlist, without the start-up circuits and the "
-             "compensation, for its operating point and its PSR at 1 kHz.",
+             "M10 and M8, the compensation, the bleeder and the load-step path) is also simulated "
+             "as one netlist, without the start-up circuits, for its operating point, its PSR at "
+             "1 kHz, its loop gain and its load step.",
              "", "## Budgets", ""]
     rows = []
     for budget in budget_list:
@@ -87,13 +134,17 @@ def render(devices, results, budget_list, fault, provenance, candidates=None, li
               + ("none." if not listed else "")]
     lines += [f"- {line}" for line in listed]
     lines += ["",
-              "The first four rows are read from the core as drawn (section Core as drawn). The "
+              "The first seven rows are read from the core as drawn (sections Core as drawn and "
+              "Loop and load step). The "
               f"bias core row holds its least I_B above {bud.BIAS_FLOOR * 1e6:g} uA, half the "
               "current the first sizes were taken at, since the control current, and with it "
               "gm7, the loop gain and M8's leakage bound, scales with I_B. The PSR row holds the "
               f"whole core {bud.PSR_CORE_MARGIN_DB:g} dB inside the psr_1k row at 0, 50 and "
-              f"{CURRENTS.load_max * 1e6:g} uA, which leaves that much to mismatch, the "
-              "compensation and the layout. The rows below come from the probes of each part.",
+              f"{CURRENTS.load_max * 1e6:g} uA, which leaves that much to mismatch and the "
+              "layout. The phase margin and undershoot limits stand "
+              f"{bud.PHASE_MARGIN_LIMIT - 45:g} degrees and "
+              f"{60 - bud.UNDERSHOOT_LIMIT * 1e3:g} mV inside the phase_margin and undershoot "
+              "rows, for the extracted cell. The rows below come from the probes of each part.",
               "",
               "The filter offset is the current into VC2 times the string's resistance, plus what "
               "the precharge left between VC1 and VC2 (switch conduction), both taken as adding up. "
@@ -133,6 +184,7 @@ def render(devices, results, budget_list, fault, provenance, candidates=None, li
               "saturation line."]
 
     lines += core_section(results)
+    lines += loop_section(results)
 
     lines += ["", "## Mirror currents", "",
               "Every NMOS mirror is a self-cascode: the gates of a bottom and a top device share "
@@ -295,8 +347,10 @@ def render(devices, results, budget_list, fault, provenance, candidates=None, li
               "- the pulse generator (M22 to M28 and C2): the switch budget assumes its pulse, "
               "which the start-up step must deliver; its devices count here only by their "
               "off-state leakage",
-              "- the compensation network, and the load capacitor except in the core as drawn, "
-              "whose PSR at 1 kHz is taken without the compensation",
+              "- the load capacitor and the compensation except in the core as drawn",
+              "- in the core as drawn, the real slow path of the detector: GH is tied to DX by "
+              f"{core.HOLD_OHM:g} ohm, a hold time of milliseconds, so that the operating point "
+              "puts GH on DX",
               "", "## Device table", "",
               "Written to xschem/psr_enhancer_sizes.spice with the same sizes; W / L in um, "
               "cap_cmim and rppd as w x l in um.", ""]

@@ -7,10 +7,11 @@ digital logic.
 
 The library now holds the finger row, the ratioed current mirror and the guard rings (step 1 of the
 plan), drawn clean over the sizes of a sweep of W and L, and the enhancer's sizing code with its
-device table, its switch conduction budget and its simulated mirror currents (steps 2 and 3), and
-the core as drawn with its bias core and its PSR at 1 kHz by path (step 4). The enhancer's
-schematic, layout and benches are not built yet; signoff/pending lists every part of the
-specification that is still open.
+device table, its switch conduction budget and its simulated mirror currents (steps 2 and 3), the
+core as drawn with its bias core and its PSR at 1 kHz by path (step 4), and its loop: the
+compensation, a bleeder and a load-step path, with the phase margin and the load step held at
+every corner (step 5). The enhancer's schematic, layout and benches are not built yet;
+signoff/pending lists every part of the specification that is still open.
 
 ## Set-up and main job
 
@@ -43,6 +44,7 @@ Known misses: cases that fail, are marked xfail and do not fail CI.
 | Case | What it shows |
 |---|---|
 | tests/test_sizing_probe.py, test_single_device_sink_against_the_ratio_of_aspects (tt; ss_cold now passes) | M19 (0.15 / 8 um), now only the paper's option outside the device table, carries 1.66 times (tt) and 0.84 times (ss_cold) the current that the ratio of aspects to the step-4 M17 over M18 gives (1.99 and 1.38 times against the step-3 reference); design review row Z15 |
+| tests/test_sizing_step.py, test_a_step_soon_after_a_release_keeps_the_undershoot_row_at_ss_hot | a second 0 to 500 uA step 1 us after a release dips VOUT more than the undershoot row's 60 mV at ss_hot, because D7 still sits high from the release and the bucket has spent its charge; design review row L4 |
 
 ## Tools
 
@@ -159,14 +161,20 @@ that the sizes use, and the dropout of equations 14 and 15 (section 3.3.2). The 
 are simulated, not taken from nominal ratios: the NMOS sinks are self-cascodes mirrored from M17
 and M18, and M10 mirrors the M5 over M6 composite, each read at the drain voltage that the clamp
 leaves it. The core as drawn (the bias core, M5 and M6, the string and MC, M7, the sinks, M9,
-M10 and M8, without the start-up circuits and the compensation) is also simulated as one netlist
-(`andrailkit.sizing.core`) at 0, 50 and 500 uA with the 50 pF load: its operating point, and its
-PSR at 1 kHz split into paths by giving the bias core, the clamp and M8 a supply each and running
-the .ac of one at a time, with a second run in which a DC source takes the place of M7's sink.
+M10, M8, the compensation, the bleeder and the load-step path, without the start-up circuits) is
+also simulated as one netlist (`andrailkit.sizing.core`) at 0, 50 and 500 uA with the 50 pF
+load: its operating point; its PSR at 1 kHz split into paths by giving the bias core, the clamp
+and M8 a supply each and running the .ac of one at a time, with a second run in which a DC source
+takes the place of M7's sink; its loop gain, broken at M8's gate by Tian's method
+(`andrailkit.sizing.loop`); and a load step from 0 to 500 uA in 1 us, held 20 us and released
+(`andrailkit.sizing.step`).
 
-The sizing code holds eleven budgets at all nine corners. From the core as drawn: the bias core
-(least I_B at least 0.25 uA), the PSR paths (the whole PSR at 1 kHz at most -33 dB, 3 dB inside
-the psr_1k row), and the dropout and quiescent current as drawn (the dropout and iq rows). From
+The sizing code holds fourteen budgets at all nine corners. From the core as drawn: the bias
+core (least I_B at least 0.25 uA), the PSR paths (the whole PSR at 1 kHz at most -33 dB, 3 dB
+inside the psr_1k row), the dropout and quiescent current as drawn (the dropout and iq rows), the
+phase margin (at least 50 degrees at 0, 50 and 500 uA, 5 degrees inside the phase_margin row),
+the undershoot (at most 50 mV, 10 mV inside the undershoot row) and the ringing 20 us after the
+release (at most 2 mV peak to peak). From
 the probes of each part: the filter offset, the switch conduction of the filter start-up, the
 filter corner, the pass headroom, M8's width from both ends and the quiescent current by branch.
 It sizes M3 for a 0.5 uA bias and M5 for a 95 mV dropout at tt, L8 from a sweep of lengths, W8
@@ -181,7 +189,24 @@ A budget that analysis and three recorded attempts show out of reach goes into
 src/andrailkit/sizing/listed_misses.toml with its best figure, its attempts and the row of the
 specification it keeps open. `make sizing-check` prints the listed misses and fails on a miss
 that is not listed, on a listed budget that is now met and on a listed name that matches no
-budget. The list is empty: every budget is met.
+budget. It holds one entry: the undershoot, 65.0 mV at ss_hot and 53.9 mV at fs_hot, which also
+keeps the specification's undershoot row open at ss_hot.
+
+The loop is compensated by RM (rppd, about 7 kOhm) and CM (3.2 pF) from D7 to VOUT and by CC
+(2.5 pF) from VOUT into the source of M12. A bleeder of 3.5 units of the M17 over M18 reference on
+VBN (1.5 to 3.5 uA) raises gm8 at no load for phase margin. The load-step path answers the step
+faster than the sink of M7 can slew D7, with no static current beyond a replica of M7:
+
+| Part | Devices | Function |
+|---|---|---|
+| detector | MD1 to MD6, CH | MD1 copies M7 from VC2 and VOUT; MD2 holds 12/13 of MD1's current on CH, and GX falls once MD1 carries less; MD5 is the slow path that sets GH on DX at rest, MD6 sets GH on DX during the filter start-up pulse |
+| pull-down | MF1 to MF7, CK | MF1 (sg13_hv_pmos, so that it stays off at ff_hot) inverts GX; MF3 and MF4 mirror its current onto D7 into the bucket CK; MF5 holds the pull-down off while CK is charged, MF6 and MF7 empty it |
+
+GX rests one VSG of MD4 above DX. It must sit high enough at ff_hot that MF1 does not leak into
+the pull-down, and low enough at ss_hot that GX reaches MF1's threshold early in the step, and
+no size of MD4 gives both; runs/loop_study.md holds the attempts. The detector's slow path sets
+GH only at rest: in the core GH is tied to DX by 1e10 ohm for the operating point, as the
+precharge through MD6 leaves it, and the pulse that drives MD6 belongs to the start-up of step 8.
 
 The filter start-up closes the pseudo-resistor string with one precharge pair from VC1 to VC2:
 M29 (sg13_hv_nmos, gate at VDD while on) and M30 (sg13_hv_pmos in the string's n-well on VC1,
@@ -197,20 +222,32 @@ step 8 must deliver at every corner.
 | VC1 minus VC2 left 1 us after the pulse | at most 2.5 mV, and with the leakage offset at most 5 mV |
 
 runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head
-(f0ad925). In that run every budget is met at every corner. The PSR at 1 kHz of the core as drawn
-is -34.33 dB at worst (ff_hot, 0 uA), the least bias current 0.339 uA (sf_hot), the dropout as
-drawn at most 105 mV (ss_hot) and Iq at most 5.06 uA (ss_cold). M8 is 210 um at L = 0.2 um, M29
-is 0.8 um, MC is 52 by 52 um, the worst filter offset is 3.76 mV at ss_cold (mostly M29's drain
-junction), the worst precharge residual 0.17 mV (sf_cold), the pass headroom 67 mV (ss_cold) and
-the branch sum of the quiescent current 5.03 uA. The fault width of undersized_pass_dropout is 8
-fingers of 5 um (half of the 84.6 um that carries 500 uA within the 150 mV dropout limit at
-ss_cold). `make test` runs the same evaluation on the committed table (tests/test_sizing_run.py).
+(COMMIT). In that run every budget but the undershoot is met at every corner. The PSR at 1 kHz
+of the core as drawn is -33.5 dB at worst (ff_hot, 500 uA), the phase margin at least 51.4
+degrees (ff_hot, 0 uA), the undershoot 32.7 to 65.0 mV (ss_hot), the ringing at most 0.07 mV
+(sf_hot), the least bias current 0.339 uA (sf_hot), the dropout as drawn at most 105 mV (ss_hot)
+and Iq at most 8.80 uA (ss_cold, of which the bleeder is 3.51 uA). M8 is 210 um at L = 0.2 um,
+M29 is 0.8 um, MC is 52 by 52 um, the worst filter offset is 3.76 mV at ss_cold (mostly M29's
+drain junction), the worst precharge residual 0.17 mV (sf_cold), the pass headroom 67 mV
+(ss_cold) and the branch sum of the quiescent current 8.76 uA. The fault width of
+undersized_pass_dropout is 8 fingers of 5 um (half of the 84.6 um that carries 500 uA within the
+150 mV dropout limit at ss_cold). `make test` runs the same evaluation on the committed table
+(tests/test_sizing_run.py). The cap_cmim of the block is now MC (2704 um2), CM (2116 um2), CC
+(1681 um2), CK (676 um2) and CH (256 um2), 7433 um2 in all, so the capacitors must be placed over
+the devices in the layout of step 11.
+
+runs/loop_study.md records the attempts that led to the loop: the topologies of the load-step
+path on scratch decks at c70db10 (runs/loop_study/, as run) and the sweep of MD4 with
+`PYTHONPATH=src build/venv/bin/python scripts/loop_study.py CORNERS VARIANTS` on the core as
+drawn. Neither is part of CI.
 
 runs/psr_study.md records the attempts that led from the step-3 table to these sizes, each with
 its worst PSR and its paths there, and the supply sensitivity of the bias current with and
 without an ideal mirror in place of M15 and M16. It is written by
 `PYTHONPATH=src build/venv/bin/python scripts/psr_study.py --jobs 6` (531 s on 8 cores at
-597586b; not part of CI) from the step-3 table kept in runs/psr_study/step3_sizes.spice.
+597586b; not part of CI) from the step-3 table kept in runs/psr_study/step3_sizes.spice. It runs
+only from a checkout of that commit, because the step-3 table holds none of the devices that
+step 5 added.
 
 Three choices depart from the plan's wording and are recorded in doc/design_review.rst (rows Z1,
 R20 and Z9): M7, M29, M30 and the replicas of M5 and M7 are thick oxide, because the thin-oxide
