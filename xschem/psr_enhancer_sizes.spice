@@ -1,6 +1,6 @@
 * psr_enhancer device table
 * generated file, do not edit: written by python -m andrailkit.sizing
-* Command: `python -m andrailkit.sizing --jobs 8` at commit c70db10 with uncommitted changes under src, 9 corners in 174 s.
+* Command: `python -m andrailkit.sizing --jobs 8` at commit 9eab7c2, 9 corners in 163 s.
 * w is the total width (every finger), l the length; a cap_cmim or rppd has w and l only
 * a device's model and role stand in the sizing code's table (andrailkit.sizing.design)
 .param m1_w=2u m1_l=0.5u m1_ng=1

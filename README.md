@@ -222,7 +222,7 @@ step 8 must deliver at every corner.
 | VC1 minus VC2 left 1 us after the pulse | at most 2.5 mV, and with the leakage offset at most 5 mV |
 
 runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head
-(COMMIT). In that run every budget but the undershoot is met at every corner. The PSR at 1 kHz
+(9eab7c2). In that run every budget but the undershoot is met at every corner. The PSR at 1 kHz
 of the core as drawn is -33.5 dB at worst (ff_hot, 500 uA), the phase margin at least 51.4
 degrees (ff_hot, 0 uA), the undershoot 32.7 to 65.0 mV (ss_hot), the ringing at most 0.07 mV
 (sf_hot), the least bias current 0.339 uA (sf_hot), the dropout as drawn at most 105 mV (ss_hot)
