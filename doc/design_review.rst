@@ -357,7 +357,7 @@ These were found by the sizing code's decks and tests at step 3. Figures are fro
 Review of the loop change (step 5)
 ----------------------------------
 
-The change (the compensation, the bleeder and the load-step path of rows R16 and R17, with the budgets of phase margin, undershoot and ringing) was given to one fresh reviewer with the specification and "AndRailKit architecture", as text with the device table and four runnable decks of the core at tt, ss_hot, ff_hot and ss_cold. The reviewer ran its own ngspice decks on the kit's models at the nine corners. Its undershoot figures agreed with the change's within 1 mV. It did not run a loop-gain bench, the PSR at 500 uA, mismatch or start-up.
+One design review of the change (the compensation, the bleeder and the load-step path of rows R16 and R17, with the budgets of phase margin, undershoot and ringing) was run from the specification, "AndRailKit architecture" and the change alone, the change given as text with the device table and four runnable decks of the core at tt, ss_hot, ff_hot and ss_cold. It ran its own ngspice decks on the kit's models at the nine corners, and its undershoot figures agreed with the change's within 1 mV. It did not run a loop-gain bench, the PSR at 500 uA, mismatch or start-up.
 
 .. list-table::
    :header-rows: 1

@@ -155,7 +155,7 @@ def test_an_operating_point_in_the_zero_current_state_fails(monkeypatch):
         return {name: 0.0 for name in names}
 
     monkeypatch.setattr(core, "figures", zero)
-    monkeypatch.setattr(core, "run_deck", lambda deck, name: ("", {}))
+    monkeypatch.setattr(core, "run_deck", lambda deck, name, files=(): ("", {}))
     guess = {"vout": 1.1, "vc1": 0.6, "vbn": 0.3, "g": 0.5, "d7": 0.4, "g8": 0.9}
     with pytest.raises(SizingError, match="zero-current"):
         core.operating_point(DEVICES, TT, 0.0, guess)

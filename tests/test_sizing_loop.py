@@ -148,13 +148,11 @@ def broken_loop_margin(devices, corner, load, guess):
     body = core.netlist(devices, corner, load).replace("XM8 vout g8 ", "XM8 vout g8m ")
     body += (f"Lbreak g8 g8m {BREAK_HENRY:g}\nCinject g8m drive 1\nVinject drive 0 0 ac 1\n"
              f"XM8copy vcopy g8 {' '.join(m8[3:])}\nVcopy vcopy 0 {point['vout']:.6g}\n")
-    nodes = core.full_guess(guess, corner.vdd, core.units(devices))
-    control = (f"op\nset wr_singlescale\nac dec {loop.POINTS_PER_DECADE} {loop.START_HZ:g} {loop.STOP_HZ:g}\n"
-               "let t_re = real(-v(g8) / v(g8m))\nlet t_im = imag(-v(g8) / v(g8m))\n"
-               "wrdata broken.txt t_re t_im\n")
-    deck = _deck("broken loop", core.header_for(corner), body + core._nodesets(nodes) + core.NEWTON,
-                 control)
-    _, tables = run_deck(deck, "core-broken-loop", ["broken.txt"])
+    control = (f"op\nset wr_singlescale\nac dec {loop.POINTS_PER_DECADE} {loop.START_HZ:g} "
+               f"{loop.STOP_HZ:g}\nlet t_re = real(-v(g8) / v(g8m))\n"
+               "let t_im = imag(-v(g8) / v(g8m))\nwrdata broken.txt t_re t_im\n")
+    _, tables = core.run(devices, corner, body, guess, control, "core-broken-loop",
+                         files=["broken.txt"])
     data = tables["broken.txt"]
     ratio = data[:, 1] + 1j * data[:, 2]
     return loop.margins(data[:, 0], ratio)

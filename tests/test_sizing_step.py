@@ -7,6 +7,7 @@ from andrailkit.sizing import budgets as bud
 from andrailkit.sizing.analysis import CornerFigures
 from andrailkit.sizing.design import DEVICES
 from andrailkit.sizing.kit import SizingError
+from andrailkit.sizing.tables import read_sizes
 
 TT = kit.Corner("tt", "tt", 27.0)
 END = core.STEP_START + 2 * core.STEP_EDGE + core.STEP_HOLD + core.STEP_TAIL
@@ -80,8 +81,8 @@ def test_the_step_deck_against_an_rc_load_by_hand(monkeypatch):
     assert len(load_lines) == 2
     rc = "Vsource source 0 1.1\nRseries source vout 100\n" + "\n".join(load_lines) + "\n"
     monkeypatch.setattr(step, "netlist", lambda *args, **kwargs: rc)
-    monkeypatch.setattr(step, "_nodesets", lambda nodes: "")
-    monkeypatch.setattr(step, "header_for", lambda corner, header=None: "")
+    monkeypatch.setattr(core, "_nodesets", lambda nodes: "")
+    monkeypatch.setattr(core, "header_for", lambda corner, header=None: "")
     guess = {"vout": 1.1, "vc1": 0.6, "vbn": 0.3, "g": 0.5, "d7": 0.4, "g8": 0.9}
     figures = step.load_step(DEVICES, TT, 0.0, 500e-6, guess)
     assert figures["rest"] == pytest.approx(1.1, abs=1e-6)
@@ -142,9 +143,6 @@ SECOND_STEP = 10e-6
 @pytest.mark.xfail(strict=True, reason="listed miss: a step 1 us after a release dips 97 mV at "
                    "ss_hot in the review's deck (design review L4)")
 def test_a_step_soon_after_a_release_keeps_the_undershoot_row_at_ss_hot():
-    from andrailkit.sizing.ngspice import run_deck
-    from andrailkit.sizing.probe import _deck
-    from andrailkit.sizing.tables import read_sizes
     devices = read_sizes()
     ss_hot = kit.corner_named("ss_hot")
     high = analysis.CURRENTS.load_max
@@ -160,13 +158,10 @@ def test_a_step_soon_after_a_release_keeps_the_undershoot_row_at_ss_hot():
         f"Iload vout 0 pwl(0 {high:g} {release:g} {high:g} {release + core.STEP_EDGE:g} 0 "
         f"{SECOND_STEP:g} 0 {SECOND_STEP + core.STEP_EDGE:g} {high:g})\n"))
     assert "pwl(" in body
-    nodes = core.full_guess(guess, ss_hot.vdd, core.units(devices))
     control = (f"tran 1n {SECOND_STEP + 10e-6:g} 0 {step.MAX_STEP:g}\nset wr_singlescale\n"
                "wrdata step.txt v(vout)\n")
-    deck = _deck("second step", core.header_for(ss_hot), body + core._nodesets(nodes) + core.NEWTON,
-                 control)
-    output, tables = run_deck(deck, "core-second-step", ["step.txt"])
-    core._converged(output, "core-second-step")
+    _, tables = core.run(devices, ss_hot, body, guess, control, "core-second-step",
+                         files=["step.txt"])
     data = tables["step.txt"]
     after = data[data[:, 0] >= SECOND_STEP, 1]
     assert rest - after.min() <= 0.060

@@ -213,6 +213,15 @@ def header_for(corner, header=None):
     return header if header is not None else model_header(corner) + passive_header(corner)
 
 
+def run(devices, corner, body, guess, control, name, header=None, files=()):
+    """One deck of the core, steered by guess, that must reach its operating point."""
+    nodes = full_guess(guess, corner.vdd, units(devices))
+    deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
+    output, tables = run_deck(deck, name, files)
+    _converged(output, name)
+    return output, tables
+
+
 def operating_point(devices, corner, load, guess, well3="vdd", header=None):
     """Voltages and branch currents of the core at one load, steered by guess {node: volts}.
 
@@ -225,10 +234,7 @@ def operating_point(devices, corner, load, guess, well3="vdd", header=None):
                          for name, figure in AMMETERS.items())
                + "print " + " ".join(OP_FIGURES) + "\n")
     name = f"core-op-{well3}-{load * 1e6:g}u-{corner.name}"
-    nodes = full_guess(guess, corner.vdd, units(devices))
-    deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
-    output, _ = run_deck(deck, name)
-    _converged(output, name)
+    output, _ = run(devices, corner, body, guess, control, name, header)
     values = figures(output, list(OP_FIGURES), name)
     if not values["ibias"] > ZERO_STATE * BIAS_TARGET:
         raise SizingError(f"{name}: the bias core carries {values['ibias'] * 1e9:.3g} nA, its "
@@ -274,10 +280,7 @@ def _ac(devices, corner, load, guess, well3, header, ideal_sink=None, sources=No
     body = netlist(devices, corner, load, well3, ideal_sink)
     control, labels = _ac_control(sources)
     name = f"core-psr-{'ideal-' if ideal_sink else ''}{well3}-{load * 1e6:g}u-{corner.name}"
-    nodes = full_guess(guess, corner.vdd, units(devices))
-    deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
-    output, _ = run_deck(deck, name)
-    _converged(output, name)
+    output, _ = run(devices, corner, body, guess, control, name, header)
     keys = [f"{label}_{part}" for label in labels for part in ("re", "im", "a1")]
     values = figures(output, keys, name)
     return ({label: complex(values[f"{label}_re"], values[f"{label}_im"]) for label in labels},

@@ -3,10 +3,8 @@ import math
 
 import numpy as np
 
-from .core import NEWTON, _converged, _nodesets, full_guess, header_for, netlist, units
+from .core import netlist, run
 from .kit import SizingError
-from .ngspice import run_deck
-from .probe import _deck
 
 # the sweep reaches well below the lowest unity-gain frequency and well above the highest
 START_HZ = 10.0
@@ -89,10 +87,8 @@ def loop_gain(devices, corner, load, guess, header=None):
     """Frequencies and return ratio of the core's loop, broken at M8's gate."""
     body = netlist(devices, corner, load, loop_probe=True)
     name = f"core-loop-{load * 1e6:g}u-{corner.name}"
-    nodes = full_guess(guess, corner.vdd, units(devices))
-    deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, _control())
-    output, tables = run_deck(deck, name, ["voltage.txt", "current.txt"])
-    _converged(output, name)
+    _, tables = run(devices, corner, body, guess, _control(), name, header,
+                    ["voltage.txt", "current.txt"])
     voltage, current = tables["voltage.txt"], tables["current.txt"]
     if voltage.shape[1] != 5 or current.shape[1] != 3 or voltage.shape[0] != current.shape[0]:
         raise SizingError(f"{name}: the probe runs wrote {voltage.shape} and {current.shape} "

@@ -1,11 +1,8 @@
 """The load step of the core: 0 to 500 uA in 1 us, held, and back."""
 import numpy as np
 
-from .core import (NEWTON, STEP_EDGE, STEP_HOLD, STEP_START, STEP_TAIL, _converged, _nodesets,
-                   full_guess, header_for, netlist, units)
+from .core import STEP_EDGE, STEP_HOLD, STEP_START, STEP_TAIL, netlist, run
 from .kit import SizingError
-from .ngspice import run_deck
-from .probe import _deck
 
 MAX_STEP = 5e-9
 REST_WINDOW = 0.5e-6      # VOUT before the step is its mean over this time
@@ -48,12 +45,9 @@ def load_step(devices, corner, low, high, guess, header=None):
     body = netlist(devices, corner, low, step=high)
     end = STEP_START + 2 * STEP_EDGE + STEP_HOLD + STEP_TAIL
     name = f"core-step-{high * 1e6:g}u-{corner.name}"
-    nodes = full_guess(guess, corner.vdd, units(devices))
     control = (f"tran 1n {end:g} 0 {MAX_STEP:g}\nset wr_singlescale\n"
                "wrdata step.txt v(vout)\n")
-    deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
-    output, tables = run_deck(deck, name, ["step.txt"])
-    _converged(output, name)
+    _, tables = run(devices, corner, body, guess, control, name, header, ["step.txt"])
     data = tables["step.txt"]
     if data.shape[1] != 2:
         raise SizingError(f"{name}: step.txt holds {data.shape[1]} columns, not time and VOUT")
