@@ -33,11 +33,11 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 597586b,
-with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already, pip
-fetching the Python packages into a new build/venv, while a run of scripts/psr_study.py held 6 of
-the cores) took 338 s, of which the pytest suite took 286 s (387 passed, 1 expected failure, 1
-case of a listed miss that now passes).
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 56df6c0,
+with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already and
+which ran nothing else, pip fetching the Python packages into a new build/venv) took 287 s, of
+which the pytest suite took 256 s (414 passed, 2 expected failures, 1 case of a listed miss that
+now passes).
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
 
