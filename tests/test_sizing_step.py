@@ -10,8 +10,8 @@ from andrailkit.sizing.kit import SizingError
 from andrailkit.sizing.tables import read_sizes
 
 TT = kit.Corner("tt", "tt", 27.0)
-END = core.STEP_START + 2 * core.STEP_EDGE + core.STEP_HOLD + core.STEP_TAIL
-RELEASE = core.STEP_START + core.STEP_EDGE + core.STEP_HOLD
+END = core.STEP_END
+RELEASE = core.STEP_RELEASE
 
 
 @pytest.fixture(autouse=True)

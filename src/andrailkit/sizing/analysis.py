@@ -325,7 +325,8 @@ def at_corner(devices, corner, header=None, alternatives=True):
     if alternatives:
         values.update(filter_alternatives(devices, corner, values, header))
         values["core"] = core_at(devices, corner, values, header)
-        values.update(hold_node(devices, corner, values["core"]["loads"][0.0]["dx"], header))
+        idle = values["core"]["loads"][min(CORE_LOADS)]
+        values.update(hold_node(devices, corner, idle["dx"], header))
 
     # quiescent branches
     off = {}

@@ -35,6 +35,8 @@ STEP_START = 2e-6
 STEP_EDGE = 1e-6
 STEP_HOLD = 20e-6
 STEP_TAIL = 20e-6
+STEP_RELEASE = STEP_START + STEP_EDGE + STEP_HOLD
+STEP_END = STEP_RELEASE + STEP_EDGE + STEP_TAIL
 
 # a bias core whose current falls below this share of BIAS_TARGET has found its zero-current state
 ZERO_STATE = 0.1
@@ -151,9 +153,9 @@ def netlist(devices, corner, load, well3="vdd", ideal_sink=None, loop_probe=Fals
     if step is None:
         body += f"Iload vout 0 {load:.6g}\n"
     else:
-        rise, high = STEP_START + STEP_EDGE, STEP_START + STEP_EDGE + STEP_HOLD
+        rise = STEP_START + STEP_EDGE
         body += (f"Iload vout 0 pwl(0 {load:.6g} {STEP_START:g} {load:.6g} {rise:g} {step:.6g} "
-                 f"{high:g} {step:.6g} {high + STEP_EDGE:g} {load:.6g})\n")
+                 f"{STEP_RELEASE:g} {step:.6g} {STEP_RELEASE + STEP_EDGE:g} {load:.6g})\n")
     return body + f"Cload vout 0 {LOAD_CAP:g}\n"
 
 

@@ -1,7 +1,7 @@
 """The load step of the core: 0 to 500 uA in 1 us, held, and back."""
 import numpy as np
 
-from .core import STEP_EDGE, STEP_HOLD, STEP_START, STEP_TAIL, netlist, run
+from .core import STEP_END, STEP_RELEASE, STEP_START, netlist, run
 from .kit import SizingError
 
 MAX_STEP = 5e-9
@@ -13,7 +13,7 @@ def step_figures(time, vout):
     """Undershoot, settled drop, overshoot and dip after the release, and ringing of one step
     run."""
     time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
-    end = STEP_START + 2 * STEP_EDGE + STEP_HOLD + STEP_TAIL
+    end, release = STEP_END, STEP_RELEASE
     if time.size < 10 or time.size != vout.size:
         raise SizingError(f"a step run of {time.size} times and {vout.size} values cannot be read")
     if not np.all(np.isfinite(vout)) or not np.all(np.diff(time) > 0):
@@ -21,7 +21,6 @@ def step_figures(time, vout):
                           "not rise")
     if time[0] > STEP_START - REST_WINDOW or time[-1] < end * (1 - 1e-6):
         raise SizingError(f"the step run spans {time[0]:g} to {time[-1]:g} s, not 0 to {end:g} s")
-    release = STEP_START + STEP_EDGE + STEP_HOLD
 
     def window(start, stop):
         chosen = (time >= start) & (time <= stop)
@@ -43,9 +42,8 @@ def step_figures(time, vout):
 def load_step(devices, corner, low, high, guess, header=None):
     """The step figures of the core from low to high load and back."""
     body = netlist(devices, corner, low, step=high)
-    end = STEP_START + 2 * STEP_EDGE + STEP_HOLD + STEP_TAIL
     name = f"core-step-{high * 1e6:g}u-{corner.name}"
-    control = (f"tran 1n {end:g} 0 {MAX_STEP:g}\nset wr_singlescale\n"
+    control = (f"tran 1n {STEP_END:g} 0 {MAX_STEP:g}\nset wr_singlescale\n"
                "wrdata step.txt v(vout)\n")
     _, tables = run(devices, corner, body, guess, control, name, header, ["step.txt"])
     data = tables["step.txt"]
