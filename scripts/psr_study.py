@@ -118,7 +118,6 @@ def supply_sensitivity(devices, corner, ideal_mirror=False):
     deck = _deck(name, core.header_for(corner), body + core._nodesets(nodes) + core.NEWTON,
                  control)
     output, _ = run_deck(deck, name)
-    core._converged(output, name)
     return figures(output, ["sens"], name)["sens"]
 
 

@@ -127,12 +127,6 @@ def test_a_guess_without_a_node_fails():
         core.full_guess({"vout": 1.1, "vc1": 0.6, "vbn": 0.3, "g": 0.5, "g8": 0.9}, 1.2)
 
 
-def test_a_transient_op_is_no_operating_point():
-    with pytest.raises(SizingError, match="transient op"):
-        core._converged("Note: Transient op started\n", "run")
-    core._converged("Note: Starting dynamic gmin stepping\n", "run")
-
-
 def test_a_transfer_of_zero_has_no_level():
     with pytest.raises(SizingError):
         core.decibels(0.0)

@@ -123,6 +123,27 @@ def test_a_garbled_table_fails(tmp_path, content, message):
         read_table(path, "garbled")
 
 
+def fake_ngspice(tmp_path, printed):
+    script = tmp_path / "fake-ngspice"
+    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in printed))
+    script.chmod(0o755)
+    return str(script)
+
+
+def test_a_fallback_to_a_transient_op_fails_in_every_deck(tmp_path):
+    printed = ["Warning: source stepping failed", "Note: Transient op started",
+               "Note: Transient op finished successfully", "r = 1000"]
+    with pytest.raises(SizingError, match="fell back to a transient op"):
+        run_deck("* x\n.end\n", "fallback", executable=fake_ngspice(tmp_path, printed))
+
+
+def test_gmin_stepping_that_ends_is_no_fallback(tmp_path):
+    printed = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+               "r = 1000"]
+    output, _ = run_deck("* x\n.end\n", "stepped", executable=fake_ngspice(tmp_path, printed))
+    assert figures(output, ["r"], "stepped")["r"] == 1000.0
+
+
 def test_a_missing_ngspice_fails(monkeypatch):
     with pytest.raises(SizingError, match="not on PATH"):
         run_deck("* x\n.end\n", "nongspice", executable="nokit-ngspice")
@@ -209,6 +230,31 @@ def test_the_same_deck_twice_at_once_runs_in_two_folders():
     assert all(figures(output, ["r"], "twice")["r"] == pytest.approx(1e3) for output in outputs)
 
 
+@pytest.mark.parametrize("start, fails", [(0.9e-3, False), (-0.9e-3, False), (1.1e-3, True),
+                                         (-1.1e-3, True), (0.534, True)])
+def test_a_precharge_whose_filter_capacitor_does_not_start_empty_fails(monkeypatch, start, fails):
+    # 0.534 V is where the transient op left VC2 at sf_cold when the deck set it with .ic
+    parts = precharge_parts()
+    printed = f"start = {start}\nresidual = 1e-3\nvc1 = 0.5\n"
+    monkeypatch.setattr(probe, "run_deck", lambda deck, name, files=(): (printed, {}))
+    call = lambda: probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
+                                   [(parts["M29"], "vc2", "vc1", "vss", "high")], 1e-6, TT, 20e-6)
+    if fails:
+        with pytest.raises(SizingError, match="VC2 starts at"):
+            call()
+    else:
+        assert call()["residual"] == pytest.approx(1e-3)
+
+
+def test_a_precharge_deck_that_prints_no_start_fails(monkeypatch):
+    parts = precharge_parts()
+    monkeypatch.setattr(probe, "run_deck",
+                        lambda deck, name, files=(): ("residual = 1e-3\nvc1 = 0.5\n", {}))
+    with pytest.raises(SizingError, match="start"):
+        probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
+                        [(parts["M29"], "vc2", "vc1", "vss", "high")], 1e-6, TT, 20e-6)
+
+
 @pytest.mark.parametrize("residuals, fails", [((1.0e-3, 1.04e-3), False), ((1.0e-3, 1.06e-3), True),
                                               ((1.06e-3, 1.0e-3), True)])
 def test_a_precharge_that_moves_with_the_tolerance_fails(monkeypatch, residuals, fails):
@@ -217,7 +263,7 @@ def test_a_precharge_that_moves_with_the_tolerance_fails(monkeypatch, residuals,
 
     def run(deck, name, files=()):
         value = loose if f"reltol={probe.PRECHARGE_RELTOL[0]:g}" in deck else tight
-        return f"residual = {value}\nvc1 = 0.45\n", {}
+        return f"start = 2e-5\nresidual = {value}\nvc1 = 0.45\n", {}
 
     monkeypatch.setattr(probe, "run_deck", run)
     call = lambda: probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],

@@ -158,18 +158,20 @@ def test_bias_core_refuses_an_nmos():
 def test_settling_of_the_precharge_against_on_conductance_over_mc():
     # the tail of the precharge decays as exp(-t g / C), with g the switch's conductance at
     # VC2 close to VC1 and C the capacitance of MC; a narrow M29 alone keeps the tail slow.
-    # The two pulses lie in the tail for MC of 52 by 52 um (16 and 32 us; 8 and 16 us held
-    # for the 37 by 37 um of step 3, and gave 1.44 times g / C with the larger MC)
+    # With MC empty at the start the residual at 16 and 32 us is still 19 and 7.5 mV at
+    # ss_cold, where M29's source is VC2 and its VGS grows with the residual, so the decay
+    # there runs 1.4 times g / C; the pulses of 48 and 64 us lie in the small-signal tail.
     parts = table(read_sizes())
     ss_cold = kit.corner_named("ss_cold")
     narrow = analysis.replace(parts["M29"], w=0.3, ng=1)
     switch = [(narrow, "vc2", "vc1", "vss", "high")]
     early, late = (probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"], switch,
-                                   1e-6, ss_cold, pulse) for pulse in (16e-6, 32e-6))
+                                   1e-6, ss_cold, pulse) for pulse in (48e-6, 64e-6))
     assert late["residual"] > 1e-3
     vc1 = late["vc1"]
+    step = math.sqrt(early["residual"] * late["residual"])
     conductance = probe.drain_current(narrow.model, narrow.w, narrow.l, ss_cold, ss_cold.vdd - vc1,
-                                      0.005, vsb=vc1) / 0.005
+                                      step, vsb=vc1) / step
     capacitance = probe.cmim_capacitance(parts["MC"].w, parts["MC"].l, ss_cold)
     rate = math.log(early["residual"] / late["residual"]) / 16e-6
     assert rate == pytest.approx(conductance / capacitance, rel=0.3)
@@ -208,11 +210,12 @@ def test_sink_mirror_against_the_ratio_of_composite_aspects(corner):
 # current its gate sits in weak inversion, where the kit's model gives such a device more current
 # per square than M17 and M18; the sink read 1.99 times the ratio of aspects at tt and 1.38 times
 # at ss_cold when this case was written, and 1.66 and 0.84 times against the step-4 reference
-# (M17 4 / 4, M18 16 / 4 um), so ss_cold now passes. The single-device deck itself is checked in
-# the next test.
-@pytest.mark.xfail(reason="listed miss: M19's current per square is not that of the reference",
-                   strict=False)
-@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+# (M17 4 / 4, M18 16 / 4 um), so ss_cold now passes and only tt is marked, strictly. The
+# single-device deck itself is checked in the next test.
+@pytest.mark.parametrize("corner", [
+    pytest.param("tt", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: M19's current per square is not that of the reference")),
+    "ss_cold"])
 def test_single_device_sink_against_the_ratio_of_aspects(corner):
     # M19 alone against the M17 over M18 composite, as in the test above, read at VDD
     parts = table(read_sizes())

@@ -1,12 +1,16 @@
 """The device table file, the command line and its bench mode."""
+import threading
+
 import pytest
 
 from andrailkit.sizing import analysis, kit, probe
 from andrailkit.sizing import budgets as bud
-from andrailkit.sizing.__main__ import fault, main, spice_number
+from andrailkit.sizing.__main__ import fault, main, spice_number, write_together
 from andrailkit.sizing.analysis import CornerFigures
 from andrailkit.sizing.design import DEVICES, PULSE_EDGE, PULSE_WIDTH, table, with_size
 from andrailkit.sizing.kit import SizingError
+from andrailkit.sizing.ngspice import figures as printed_figures
+from andrailkit.sizing.ngspice import run_deck
 from andrailkit.sizing.tables import SIZES_FILE, fault_fingers, read_sizes, same_sizes, write_sizes
 
 
@@ -213,3 +217,147 @@ def test_the_precharge_keeps_its_limit_with_30_percent_less_clamp_current_at_ss_
                             analysis._switches(parts), 0.7 * current, ss_cold, PULSE_WIDTH,
                             PULSE_EDGE)
     assert 0 < found["residual"] < bud.SWITCH_RESIDUAL_LIMIT
+
+
+def test_the_precharge_agrees_with_a_deck_that_holds_vc2_by_a_switch_at_sf_cold():
+    # second simulation of the same devices: VC2 held at ground by a switch until 2 ns, no
+    # shunt on the nodes, and the default tolerance at which its operating point converges
+    devices = read_sizes()
+    parts = table(devices)
+    sf_cold = kit.corner_named("sf_cold")
+    bias, _ = analysis.bias_current(devices, sf_cold)
+    current = analysis.operating(devices, sf_cold, bias, 500e-6)["i_clamp"]
+    found = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
+                            analysis._switches(parts), current, sf_cold, PULSE_WIDTH, PULSE_EDGE)
+
+    vdd, off = sf_cold.vdd, PULSE_WIDTH + PULSE_EDGE
+    stop = off + 1e-6
+    body = (f"Vdd vdd 0 {vdd}\nIclamp vc1 0 {current:.6g}\n"
+            + probe._line("CT", "mid", "vc1", "vdd", "vdd", parts["M5"])
+            + probe._line("CB", "vc1", "vc1", "mid", "vdd", parts["M6"])
+            + f"Vhigh high 0 PWL(0 {vdd} {PULSE_WIDTH:.6g} {vdd} {off:.6g} 0)\n"
+            + f"Vlow low 0 PWL(0 0 {PULSE_WIDTH:.6g} 0 {off:.6g} {vdd})\n"
+            + f"XMC vc2 0 cap_cmim w={parts['MC'].w:g}e-6 l={parts['MC'].l:g}e-6\n"
+            + "".join(probe._line(f"R{k}", "vc2" if k == 4 else f"n{k + 1}",
+                                  "vc1" if k == 0 else f"n{k}", "vc1" if k == 0 else f"n{k}",
+                                  "vc1", parts["MR1"]) for k in range(5))
+            + probe._line("S0", "vc2", "high", "vc1", "0", parts["M29"])
+            + probe._line("S1", "vc2", "low", "vc1", "vc1", parts["M30"])
+            + "Vhold hold 0 PWL(0 1 1n 1 2n 0)\nShold vc2 0 hold 0 holdsw\n"
+            + ".model holdsw sw vt=0.5 vh=0.1 ron=1 roff=1e16\n")
+    control = (f"tran {PULSE_WIDTH / 1000:.6g} {stop * 1.05:.6g}\n"
+               "let gap = v(vc1) - v(vc2)\nmeas tran start find v(vc2) at=0\n"
+               f"meas tran residual find gap at={stop:.6g}\n")
+    deck = probe._deck("switched precharge", probe._cap_header(sf_cold, None), body, control)
+    output, _ = run_deck(deck, "switched-precharge")
+    switched = printed_figures(output, ["start", "residual"], "switched-precharge")
+    assert abs(switched["start"]) < 1e-3
+    assert switched["residual"] > 1e-3
+    assert found["residual"] == pytest.approx(switched["residual"], abs=0.05e-3)
+
+
+@pytest.mark.parametrize("jobs", ["0", "-3", "two", "1.5"])
+def test_a_job_count_below_one_or_garbled_is_refused(jobs, capsys, monkeypatch):
+    monkeypatch.setattr(analysis, "evaluate", lambda *a, **k: pytest.fail("simulated"))
+    with pytest.raises(SystemExit) as stop:
+        main(["--check", "--jobs", jobs])
+    assert stop.value.code == 2
+    assert "at least 1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs, fails", [(1, False), (0, True), (-3, True), (True, True),
+                                         (1.0, True)])
+def test_workers_takes_only_a_whole_count_of_at_least_one(jobs, fails):
+    if fails:
+        with pytest.raises(ValueError, match="jobs"):
+            analysis.workers(jobs)
+    else:
+        assert analysis.workers(jobs) == 1
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_work_in_parallel_keeps_the_order_and_reports_each_as_it_ends(first):
+    # the item that is not first waits until the first has ended, so they end in that order
+    ended = threading.Event()
+
+    def work(item):
+        if item != first:
+            assert ended.wait(10)
+        else:
+            ended.set()
+        return item * 10
+
+    lines = []
+    found = analysis.in_parallel(work, [0, 1], 2, lines.append, label=lambda item: f"item {item}")
+    assert found == [0, 10]
+    assert [line.split(" done")[0] for line in lines] == [f"item {first}", f"item {1 - first}"]
+    assert lines[-1].startswith(f"item {1 - first} done, 2 of 2 after")
+
+
+def test_a_failed_item_fails_the_whole_parallel_run():
+    def work(item):
+        if item == 1:
+            raise SizingError("item 1 broke")
+        return item
+
+    with pytest.raises(SizingError, match="item 1 broke"):
+        analysis.in_parallel(work, [0, 1, 2], 2)
+
+
+@pytest.mark.parametrize("option", ["--report", "--sizes"])
+def test_an_output_under_a_file_is_refused_before_any_simulation(option, tmp_path, capsys,
+                                                                   monkeypatch):
+    monkeypatch.setattr(analysis, "choose", lambda *a, **k: pytest.fail("simulated"))
+    blocker = tmp_path / "SOME_FILE"
+    blocker.write_text("")
+    others = {"--report": tmp_path / "report.md", "--sizes": tmp_path / "sizes.spice"}
+    others[option] = blocker / "x.md"
+    arguments = [item for pair in others.items() for item in (pair[0], str(pair[1]))]
+    assert main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "is a file, not a folder" in error
+
+
+def test_an_output_that_is_a_folder_or_the_other_output_is_refused(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(analysis, "choose", lambda *a, **k: pytest.fail("simulated"))
+    assert main(["--report", str(tmp_path), "--sizes", str(tmp_path / "s.spice")]) == 1
+    assert "is a folder" in capsys.readouterr().err
+    same = str(tmp_path / "both.md")
+    assert main(["--report", same, "--sizes", same]) == 1
+    assert "both name" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("broken", [0, 1])
+def test_writing_both_outputs_leaves_both_as_they_were_when_one_fails(broken, tmp_path):
+    paths = [tmp_path / "report.md", tmp_path / "sizes.spice"]
+    for path in paths:
+        path.write_text("old\n")
+    (tmp_path / "file").write_text("")
+    texts = {path: "new\n" for path in paths}
+    texts[tmp_path / "file" / "third"] = "new\n"
+    if broken:
+        texts = dict(reversed(list(texts.items())))
+    with pytest.raises(SizingError, match="cannot write"):
+        write_together(texts)
+    assert [path.read_text() for path in paths] == ["old\n", "old\n"]
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["file", "report.md", "sizes.spice"]
+
+
+def test_a_table_that_reads_back_wrong_leaves_both_outputs_as_they_were(tmp_path):
+    paths = [tmp_path / "report.md", tmp_path / "sizes.spice"]
+    for path in paths:
+        path.write_text("old\n")
+
+    def check(staged):
+        raise SizingError("reads back different sizes")
+
+    with pytest.raises(SizingError, match="reads back"):
+        write_together({path: "new\n" for path in paths}, check=check)
+    assert [path.read_text() for path in paths] == ["old\n", "old\n"]
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["report.md", "sizes.spice"]
+
+
+def test_both_outputs_are_written_together(tmp_path):
+    paths = [tmp_path / "a" / "report.md", tmp_path / "sizes.spice"]
+    write_together({paths[0]: "report\n", paths[1]: "table\n"})
+    assert [path.read_text() for path in paths] == ["report\n", "table\n"]

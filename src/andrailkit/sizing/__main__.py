@@ -16,7 +16,7 @@ from .design import table
 from .kit import Corner, SizingError, check_kit, locked_corners
 from .misses import LISTED_FILE, judge, read_listed
 from .report import render
-from .tables import SIZES_FILE, read_sizes, same_sizes, write_sizes
+from .tables import SIZES_FILE, read_sizes, same_sizes, sizes_text
 
 ROOT = Path(__file__).resolve().parents[3]
 REPORT = ROOT / "runs" / "sizing.md"
@@ -42,6 +42,55 @@ def commit(paths=("src",)):
     except (OSError, subprocess.CalledProcessError):
         return "no git checkout"
     return head + (f" with uncommitted changes under {', '.join(paths)}" if dirty else "")
+
+
+def job_count(text):
+    try:
+        return analysis.workers(int(text))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no whole number of at least 1") from None
+
+
+def check_output(path):
+    """Refuse a file that cannot be written, before the first simulation."""
+    path = Path(path)
+    if path.is_dir():
+        raise SizingError(f"cannot write {path}: it is a folder")
+    folder = path.parent
+    while not folder.exists():
+        folder = folder.parent
+    if not folder.is_dir():
+        raise SizingError(f"cannot write {path}: {folder} is a file, not a folder")
+    if not os.access(folder, os.W_OK | os.X_OK):
+        raise SizingError(f"cannot write {path}: {folder} is not writable")
+
+
+def write_together(texts, check=None):
+    """Write every {path: text}, or leave every path as it was.
+
+    Each text goes to a file beside its path first; check(staged) may read those before they
+    take the place of the old files.
+    """
+    staged = {}
+    try:
+        for path, text in texts.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            staged[path] = path.with_name(f".{path.name}.partial")
+            staged[path].write_text(text)
+        if check:
+            check(staged)
+        for path, partial in staged.items():
+            os.replace(partial, path)
+    except OSError as error:
+        raise SizingError(f"cannot write {error.filename or ', '.join(map(str, texts))}: "
+                          f"{error.strerror}") from None
+    finally:
+        for partial in staged.values():
+            partial.unlink(missing_ok=True)
+
+
+def progress(line):
+    print(line, file=sys.stderr, flush=True)
 
 
 def bench_corner(environ):
@@ -97,7 +146,8 @@ def main(argv=None):
     parser.add_argument("--bench", action="store_true", help="print dropout_mv under signoff")
     parser.add_argument("--check", action="store_true",
                         help="judge the committed device table; write nothing")
-    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--jobs", type=job_count, default=min(4, os.cpu_count() or 1),
+                        help="simulations at once, at least 1")
     parser.add_argument("--sizes", type=Path, default=SIZES_FILE)
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--listed", type=Path, default=LISTED_FILE,
@@ -110,12 +160,18 @@ def main(argv=None):
             return 0
         listed = read_listed(args.listed)
         corners = locked_corners()
+        if not args.check:
+            if args.report.resolve() == args.sizes.resolve():
+                raise SizingError(f"--report and --sizes both name {args.report}")
+            for path in (args.report, args.sizes):
+                check_output(path)
         start = time.monotonic()
         if args.check:
             devices = read_sizes(args.sizes)
-            results = analysis.evaluate(devices, corners, jobs=args.jobs)
+            results = analysis.evaluate(devices, corners, jobs=args.jobs, progress=progress)
         else:
-            devices, results, candidates = analysis.choose(corners, jobs=args.jobs)
+            devices, results, candidates = analysis.choose(corners, jobs=args.jobs,
+                                                           progress=progress)
         budget_list = analysis.budgets(results, devices)
         elapsed = time.monotonic() - start
         for budget in budget_list:
@@ -134,13 +190,16 @@ def main(argv=None):
         provenance = [f"Command: `python -m andrailkit.sizing --jobs {args.jobs}` at commit "
                       f"{commit()}, {len(corners)} corners in {elapsed:.0f} s."]
         fault_width = fault(results, devices)
-        args.report.parent.mkdir(parents=True, exist_ok=True)
-        args.report.write_text(render(devices, results, budget_list, fault_width, provenance,
-                                      candidates, lines))
-        write_sizes(devices, args.sizes, provenance, fault_width["fingers"])
-        changed = same_sizes(devices, read_sizes(args.sizes))
-        if changed:
-            raise SizingError(f"the written table reads back different sizes for {changed}")
+
+        def reads_back(staged):
+            changed = same_sizes(devices, read_sizes(staged[args.sizes]))
+            if changed:
+                raise SizingError(f"the written table reads back different sizes for {changed}")
+
+        write_together({args.report: render(devices, results, budget_list, fault_width,
+                                            provenance, candidates, lines),
+                        args.sizes: sizes_text(devices, provenance, fault_width["fingers"])},
+                       check=reads_back)
         print(f"wrote {args.report} and {args.sizes}")
         for failure in failures:
             print(f"--check would fail: {failure}", file=sys.stderr)

@@ -1,5 +1,7 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
+import numbers
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -391,7 +393,8 @@ def pass_bounds(m8, corner, gate, dropout, control, header=None):
             "width_greatest": bud.greatest_pass_width(control, leak)}
 
 
-def pass_lengths(devices, corners, results, lengths=PASS_LENGTHS, header=None, jobs=2):
+def pass_lengths(devices, corners, results, lengths=PASS_LENGTHS, header=None, jobs=2,
+                 progress=None):
     """For each candidate L8, M8's least and greatest width over every corner."""
     m8 = table(devices)["M8"]
     by_name = {result.corner: result for result in results}
@@ -409,8 +412,8 @@ def pass_lengths(devices, corners, results, lengths=PASS_LENGTHS, header=None, j
 
     if m8.l not in lengths:
         lengths = (*lengths, m8.l)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(bounds, sorted(lengths)))
+    return in_parallel(bounds, sorted(lengths), jobs, progress,
+                       label=lambda length: f"L8 {length:g} um")
 
 
 # the shortest L8 whose width window spans this factor is taken: a longer L8 leaks less but
@@ -439,21 +442,43 @@ def size_pass(devices, least, greatest):
     return with_size(devices, "M8", ng=fingers)
 
 
-def evaluate(devices, corners, header=None, jobs=2, alternatives=True):
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(lambda corner: at_corner(devices, corner, header, alternatives),
-                                corners))
-    return results
+def workers(jobs):
+    """The number of simulations run at once; anything but a whole number of at least 1 fails."""
+    if isinstance(jobs, bool) or not isinstance(jobs, numbers.Integral) or jobs < 1:
+        raise ValueError(f"jobs: {jobs!r} is no whole number of at least 1")
+    return int(jobs)
 
 
-SWITCH_WIDTHS = (0.3, 0.45, 0.6, 0.8, 1.0)   # um of M29, one finger at the least hv length
+def in_parallel(work, items, jobs, progress=None, label=str):
+    """work(item) for every item, in the order of items; progress gets a line as each ends."""
+    start = time.monotonic()
+    done = {}
+    with ThreadPoolExecutor(max_workers=workers(jobs)) as pool:
+        futures = {pool.submit(work, item): index for index, item in enumerate(items)}
+        for future in as_completed(futures):
+            index = futures[future]
+            done[index] = future.result()
+            if progress:
+                progress(f"{label(items[index])} done, {len(done)} of {len(items)} after "
+                         f"{time.monotonic() - start:.0f} s")
+    return [done[index] for index in range(len(items))]
+
+
+def evaluate(devices, corners, header=None, jobs=2, alternatives=True, progress=None):
+    return in_parallel(lambda corner: at_corner(devices, corner, header, alternatives),
+                       list(corners), jobs, progress, label=lambda corner: corner.name)
+
+
+# um of M29, one finger at the least hv length
+SWITCH_WIDTHS = (0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.5)
 
 # M29's gate drive is VSG5, which falls with the clamp current; the width is chosen so that
 # the precharge also closes with 30 % less current than the corner's own
 STARVED_CLAMP = 0.7
 
 
-def switch_widths(devices, corners, results, widths=SWITCH_WIDTHS, header=None, jobs=2):
+def switch_widths(devices, corners, results, widths=SWITCH_WIDTHS, header=None, jobs=2,
+                  progress=None):
     """For each candidate width of M29, the worst filter offset and residual over every corner.
 
     A wider M29 closes the precharge faster but puts more junction on VC2; both land in the
@@ -483,8 +508,7 @@ def switch_widths(devices, corners, results, widths=SWITCH_WIDTHS, header=None, 
                 "residual": abs(residual[1]["residual"]), "residual_corner": residual[0],
                 "starved": weak[1], "starved_corner": weak[0]}
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(worst, widths))
+    return in_parallel(worst, list(widths), jobs, progress, label=lambda width: f"W29 {width:g} um")
 
 
 def switch_width(candidates, limit=bud.SWITCH_RESIDUAL_LIMIT):
@@ -496,24 +520,33 @@ def switch_width(candidates, limit=bud.SWITCH_RESIDUAL_LIMIT):
     return min(robust or candidates, key=lambda row: row["offset"])
 
 
-def choose(corners, jobs=2):
+def _stage(progress, name):
+    return (lambda line: progress(f"{name}: {line}")) if progress else None
+
+
+def choose(corners, jobs=2, progress=None):
     """First sizes: bias and clamp at tt, L8 and W8 from M8's bounds over every corner, then
     M29 from the filter offset over every corner.
 
     Returns the device table, the figures at every corner and the candidate tables of L8 and
     of M29's width.
     """
+    workers(jobs)
     tt = next(corner for corner in corners if corner.process == "tt")
     devices = size_bias_and_clamp(DEVICES, tt)
-    first = evaluate(devices, corners, jobs=jobs, alternatives=False)
-    candidates = pass_lengths(devices, corners, first, jobs=jobs)
+    first = evaluate(devices, corners, jobs=jobs, alternatives=False,
+                     progress=_stage(progress, "first pass"))
+    candidates = pass_lengths(devices, corners, first, jobs=jobs,
+                              progress=_stage(progress, "pass length"))
     best = pass_length(candidates)
     devices = size_pass(with_size(devices, "M8", l=best["l"]), best["least"], best["greatest"])
-    second = evaluate(devices, corners, jobs=jobs, alternatives=False)
-    switches = switch_widths(devices, corners, second, jobs=jobs)
+    second = evaluate(devices, corners, jobs=jobs, alternatives=False,
+                      progress=_stage(progress, "second pass"))
+    switches = switch_widths(devices, corners, second, jobs=jobs,
+                             progress=_stage(progress, "switch width"))
     devices = with_size(devices, "M29", w=switch_width(switches)["w"], ng=1)
-    return devices, evaluate(devices, corners, jobs=jobs), {"pass": candidates,
-                                                            "switch": switches}
+    final = evaluate(devices, corners, jobs=jobs, progress=_stage(progress, "last pass"))
+    return devices, final, {"pass": candidates, "switch": switches}
 
 
 CORE_KEYS = ("psr", "dropout", "iq", "ibias", "pm")

@@ -43,16 +43,9 @@ ZERO_STATE = 0.1
 
 # At the cold corners the string's inner nodes hang on 1e13 ohm and more, and Newton needs
 # many more steps than the default to settle them (ss_cold fails gmin and source stepping
-# with the defaults). When Newton gives up, ngspice falls back to a transient op, in which
-# the tie is open and VC2 runs down on the capacitor: such a point is no operating point.
+# with the defaults). run_deck refuses the transient op that ngspice falls back to, in which
+# the tie is open and VC2 runs down on the capacitor.
 NEWTON = ".option itl1=5000 gminsteps=500\n"
-FALLBACK = "Transient op"
-
-
-def _converged(output, name):
-    if FALLBACK in output:
-        raise SizingError(f"{name}: Newton found no operating point and ngspice fell back to a "
-                          "transient op, which leaves the tie open")
 
 
 def _group_sources(vdd):
@@ -219,9 +212,7 @@ def run(devices, corner, body, guess, control, name, header=None, files=()):
     """One deck of the core, steered by guess, that must reach its operating point."""
     nodes = full_guess(guess, corner.vdd, units(devices))
     deck = _deck(name, header_for(corner, header), body + _nodesets(nodes) + NEWTON, control)
-    output, tables = run_deck(deck, name, files)
-    _converged(output, name)
-    return output, tables
+    return run_deck(deck, name, files)
 
 
 def operating_point(devices, corner, load, guess, well3="vdd", header=None):

@@ -19,6 +19,10 @@ ERROR = re.compile(r"^\s*(error|\*\*\* error|fatal)|error on line|could not find
 # a hang is a failure, never a slow pass
 HANG_SECONDS = 600
 
+# when Newton and both steppings fail, ngspice quietly takes the end of a transient run as the
+# operating point, in which every .ic and inductor tie is open; no deck here may use such a point
+FALLBACK = "Transient op"
+
 RUNS = itertools.count()
 
 
@@ -55,6 +59,9 @@ def run_deck(deck, name, files=(), executable="ngspice"):
     if done.returncode != 0 or errors:
         shown = "\n".join(errors[:5] or output.splitlines()[-5:])
         raise SizingError(f"{name}: ngspice failed (exit {done.returncode}) in {folder}:\n{shown}")
+    if FALLBACK in output:
+        raise SizingError(f"{name}: Newton found no operating point and ngspice fell back to a "
+                          f"transient op, which is no operating point of the deck ({folder})")
 
     tables = {}
     for file in files:

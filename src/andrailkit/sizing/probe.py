@@ -16,6 +16,9 @@ SATURATED = 0.95
 # the precharge transient runs at each tolerance, and its residual must agree within this
 PRECHARGE_RELTOL = (1e-5, 1e-6)
 PRECHARGE_AGREE = 50e-6
+EMPTY_UNTIL = 2e-9
+PRECHARGE_SHUNT = 1e12
+EMPTY_START = 1e-3
 
 
 def thermal_voltage(temp_c):
@@ -449,10 +452,19 @@ def precharge(top, bottom, unit, count, capacitor, switches, current, corner, pu
             raise ValueError(f"switch {index}: bulk {bulk!r} or sense {sense!r} is not known")
         _check_table_device(device, corner)
         body += _line(f"S{index}", drain, sense, source, "vc1" if bulk == "well" else "0", device)
-    body += ".ic v(vc2)=0\n"
+    # MC starts empty: 1 S holds VC2 at ground through the operating point and lets go by
+    # EMPTY_UNTIL, after which it carries exactly nothing. An .ic here failed gmin and source
+    # stepping at every corner, and the transient op that ngspice fell back to left VC2 near VC1.
+    body += (f"Vempty empty 0 PWL(0 1 {EMPTY_UNTIL / 2:.6g} 1 {EMPTY_UNTIL:.6g} 0)\n"
+             "Bempty vc2 0 I=v(vc2)*v(empty)\n")
+    # Newton cannot settle the string's inner nodes, which carry femtoamperes, at these
+    # tolerances. 1e12 ohm from every node to ground lets it and moves the residual by about
+    # 5 uV at sf_cold; it would drain MC over seconds, far longer than the deck runs.
+    body += f".options rshunt={PRECHARGE_SHUNT:g} itl1=5000 gminsteps=500\n"
     stop = off + settle
     control = (f"tran {pulse / 1000:.6g} {stop + settle / 10:.6g}\n"
                "let residual = v(vc1) - v(vc2)\n"
+               "meas tran start find v(vc2) at=0\n"
                f"meas tran residual find residual at={stop:.6g}\n"
                f"meas tran vc1 find v(vc1) at={stop:.6g}\n")
     name = f"precharge-{len(switches)}-{corner.name}"
@@ -464,7 +476,11 @@ def precharge(top, bottom, unit, count, capacitor, switches, current, corner, pu
         deck = _deck(name, _cap_header(corner, header), body + f".options reltol={reltol:g}\n",
                      control)
         output, _ = run_deck(deck, name)
-        found.append(figures(output, ["residual", "vc1"], name))
+        values = figures(output, ["start", "residual", "vc1"], name)
+        if abs(values["start"]) > EMPTY_START:
+            raise SizingError(f"{name}: VC2 starts at {values['start'] * 1e3:.3g} mV, not with "
+                              f"MC empty (within {EMPTY_START * 1e3:g} mV of 0 V)")
+        found.append(values)
     moved = abs(found[0]["residual"] - found[-1]["residual"])
     if moved > PRECHARGE_AGREE:
         raise SizingError(f"{name}: the residual moved by {moved * 1e3:.3g} mV between reltol "

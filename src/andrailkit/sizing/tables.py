@@ -17,6 +17,10 @@ def _number(value, unit):
 
 
 def write_sizes(devices, path, provenance, fault_fingers=None):
+    Path(path).write_text(sizes_text(devices, provenance, fault_fingers))
+
+
+def sizes_text(devices, provenance, fault_fingers=None):
     """One .param line per device: total width w, length l and fingers ng (w and l in um)."""
     lines = ["* psr_enhancer device table",
              "* generated file, do not edit: written by python -m andrailkit.sizing",
@@ -33,7 +37,7 @@ def write_sizes(devices, path, provenance, fault_fingers=None):
         lines.append("* undersized_pass_dropout: M8 with half the least width that carries 500 uA "
                      "within 150 mV at ss and -20 C, rounded down to whole fingers")
         lines.append(f".param m8fault_ng={fault_fingers}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 def _read_params(path):
