@@ -1,6 +1,6 @@
 * psr_enhancer device table
 * generated file, do not edit: written by python -m andrailkit.sizing
-* Command: `python -m andrailkit.sizing --jobs 8` at commit 9eab7c2, 9 corners in 163 s.
+* Command: `python -m andrailkit.sizing --jobs 4` at commit 931000f, 9 corners in 261 s.
 * w is the total width (every finger), l the length; a cap_cmim or rppd has w and l only
 * a device's model and role stand in the sizing code's table (andrailkit.sizing.design)
 .param m1_w=2u m1_l=0.5u m1_ng=1
@@ -36,7 +36,7 @@
 .param m24_w=0.5u m24_l=0.13u m24_ng=1
 .param m26_w=0.5u m26_l=0.13u m26_ng=1
 .param m28_w=0.5u m28_l=0.13u m28_ng=1
-.param m29_w=0.8u m29_l=0.45u m29_ng=1
+.param m29_w=1u m29_l=0.45u m29_ng=1
 .param m30_w=1u m30_l=0.45u m30_ng=1
 .param c2_w=26u c2_l=26u
 .param c1_w=8u c1_l=8u
