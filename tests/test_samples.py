@@ -1,13 +1,19 @@
 import klayout.db as db
 import pytest
 
-from andrailkit.layout import Box, mirror_pattern
-from andrailkit.layout.samples import SAMPLES, ringed_mirror
+from andrailkit.layout import Box, mirror_pattern, ringed_mirror
+from andrailkit.layout.samples import SAMPLES
 from andrailkit.layout.tech import PIN_LAYERS, TEXT_LAYERS
 
 from conftest import assert_same_bbox, gate_regions
 
 NAMES = sorted(SAMPLES)
+PATTERNS = {
+    "nmos_mirror_1to4": "DBBBBAABBBBD",
+    "pmos_mirror_1to2": "DBBAABBD",
+    **{f"{device}_mirror_{size}": "DBBAAAABBD" for device in ("nmos", "pmos")
+       for size in ("w0p645_l0p24", "w0p30_l0p515", "w1p00_l0p18")},
+}
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -20,7 +26,8 @@ def test_bbox_matches_gds(samples, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_ports_lie_on_their_metal(samples, name):
     sample, written = samples[name]
-    assert {port.net for port in sample.ports} == set(SAMPLES[name]["nets"])
+    assert [port.net for port in sample.ports] == list(SAMPLES[name]["nets"])
+    assert all(port.role == "pin" for port in sample.ports)
     for port in sample.ports:
         assert port.layer in TEXT_LAYERS, port
         box = written.to_region(port.box)
@@ -69,11 +76,11 @@ def test_mirror_sits_inside_its_ring(samples, name):
     sample, written = samples[name]
     setup = SAMPLES[name]
     pattern = mirror_pattern(setup["ratio"])
-    assert sample.fingers == pattern
+    assert sample.fingers == pattern == PATTERNS[name]
     assert [dummy.index for dummy in sample.dummies] == [0, len(pattern) - 1]
     assert len(gate_regions(written, name)) == len(pattern)
 
-    assert [(ring.kind, ring.net) for ring in sample.rings] == [(setup["ring"], setup["nets"][2])]
+    assert [(ring.kind, ring.net) for ring in sample.rings] == [(setup["kind"], setup["nets"][2])]
     row = written.cell(f"{name}_row").dbbox()
     assert sample.rings[0].inner.contains(Box.from_dbox(row))
 
@@ -81,17 +88,29 @@ def test_mirror_sits_inside_its_ring(samples, name):
 BAD = [
     ("device", dict(device="nokit")),
     ("l", dict(l=0.12)),
+    ("w", dict(w="1.0")),
+    ("w", dict(w=float("nan"))),
     ("ratio", dict(ratio=2.5)),
     ("ratio", dict(ratio=0)),
-    ("kind", dict(ring="x")),
+    ("ratio", dict(ratio=1000)),
+    ("diode_fingers", dict(ratio=3, diode_fingers=2)),
+    ("nets", dict(nets=("IN", "OUT", ""))),
+    ("kind", dict(kind="x")),
+    ("kind", dict(kind="n")),
+    ("width", dict(width=0.25)),
+    ("width", dict(width=float("inf"))),
+    ("clearance", dict(clearance=0.1)),
+    ("clearance", dict(clearance=None)),
 ]
-BAD_IDS = ["unknown-device", "l-below-gat-a", "ratio-not-whole", "ratio-zero", "unknown-ring-kind"]
+BAD_IDS = ["unknown-device", "l-below-gat-a", "w-text", "w-nan", "ratio-not-whole", "ratio-zero", "ratio-1000",
+           "asymmetric-diode-fingers", "empty-rail", "unknown-ring-kind", "well-ring-around-nmos",
+           "width-holds-no-contact", "width-inf", "clearance-below-act-b", "no-clearance"]
 
 
-def bad_sample(layout, change):
+def bad_sample(layout, change, name="bad"):
     arguments = dict(SAMPLES["nmos_mirror_1to4"])
     arguments.update(change)
-    ringed_mirror(layout, "bad", **arguments)
+    ringed_mirror(layout, name, **arguments)
 
 
 @pytest.mark.parametrize("parameter, change", BAD, ids=BAD_IDS)
@@ -102,7 +121,39 @@ def test_bad_parameter_names_itself(parameter, change):
 
 @pytest.mark.parametrize("parameter, change", BAD, ids=BAD_IDS)
 def test_bad_parameter_draws_nothing(layout, parameter, change):
-    cells = layout.cells()
+    count = layout.cells()
     with pytest.raises(ValueError, match=f"^{parameter}:"):
         bad_sample(layout, change)
-    assert layout.cells() == cells
+    assert layout.cells() == count
+
+
+@pytest.mark.parametrize("taken", ["bad", "bad_row", "bad_ring"])
+def test_taken_cell_name_draws_nothing(layout, taken):
+    layout.create_cell(taken)
+    count = layout.cells()
+    with pytest.raises(ValueError, match=f"^name: cell '{taken}' is already in the layout"):
+        bad_sample(layout, {})
+    assert layout.cells() == count
+
+
+@pytest.mark.parametrize("name", ["", None, "bad cell"], ids=["empty", "none", "space"])
+def test_bad_cell_name_draws_nothing(layout, name):
+    count = layout.cells()
+    with pytest.raises(ValueError, match="^name:"):
+        bad_sample(layout, {}, name)
+    assert layout.cells() == count
+
+
+@pytest.mark.parametrize("device, kind, rail", [("sg13_lv_nmos", "p", "VSS"), ("sg13_lv_pmos", "n", "VDD")])
+def test_defaults_follow_the_device(layout, device, kind, rail):
+    sample = ringed_mirror(layout, "block", device, 1.0, 0.5, 3)
+    assert [(ring.kind, ring.net) for ring in sample.rings] == [(kind, rail)]
+    assert [port.net for port in sample.ports] == ["IN", "OUT", rail]
+    assert sample.fingers == "DBBBBBBAAAABBBBBBD"
+    assert {cell.name for cell in layout.each_cell()} >= {"block", "block_row", "block_ring"}
+
+
+def test_written_gds_reads_back(layout, read_back):
+    ringed_mirror(layout, "block", "sg13_lv_nmos", 0.30, 0.13, 1)
+    written = read_back(layout)
+    assert {written.cell(name).name for name in ("block", "block_row", "block_ring")}

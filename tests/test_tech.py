@@ -1,6 +1,10 @@
+import json
+import os
+from pathlib import Path
+
 import pytest
 
-from andrailkit.layout.primitive import Box
+from andrailkit.layout.primitive import ROLES, Box, Port
 from andrailkit.layout.tech import (DBU, DEVICES, GRID, LAYERS, PIN_LAYERS, RULES, TEXT_LAYERS,
                                     on_grid, snap, snap_down, to_dbu)
 
@@ -34,7 +38,41 @@ def test_devices_have_a_known_type():
     assert DEVICES
     for name, device in DEVICES.items():
         assert device["type"] in ("n", "p"), name
-        assert on_grid(device["min_w"]), name
+        for low, high in (device["w_range"], device["l_range"]):
+            assert on_grid(low) and on_grid(high) and low < high, name
+
+
+def test_device_ranges_are_the_sizing_code_own():
+    from andrailkit.sizing.kit import DEVICES as MODELS
+
+    for name, device in DEVICES.items():
+        assert device["w_range"] == MODELS[name].w_range, name
+        assert device["l_range"] == MODELS[name].l_range, name
+
+
+def kit_parameters():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set; it names the folder that holds the kit"
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    with open(path) as handle:
+        return json.load(handle)["techParams"]
+
+
+def micrometres(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+@pytest.mark.parametrize("name", sorted(DEVICES))
+def test_limits_match_the_kit(name):
+    device = DEVICES[name]
+    parameters = kit_parameters()
+    kit_name = device["kit_name"]
+    assert int(parameters[f"{kit_name}_maxNG"]) == device["max_gates"]
+    assert micrometres(parameters[f"{kit_name}_minW"]) == pytest.approx(device["w_range"][0])
+    assert micrometres(parameters[f"{kit_name}_maxW"]) == pytest.approx(device["w_range"][1])
+    assert micrometres(parameters[f"{kit_name}_maxL"]) == pytest.approx(device["l_range"][1])
+    assert micrometres(parameters[f"{kit_name}_minL"]) == pytest.approx(device["l_range"][0])
 
 
 @pytest.mark.parametrize("value, snapped", [
@@ -64,6 +102,17 @@ def test_box_rejects_corners_out_of_order():
         Box(1.0, 0.0, 0.0, 1.0)
     with pytest.raises(ValueError, match="^box:"):
         Box(0.0, 1.0, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("role", ["drain", "", None, "Gate"])
+def test_port_refuses_an_unknown_role(role):
+    with pytest.raises(ValueError, match="^role:"):
+        Port("IN", "Metal2", Box(0.0, 0.0, 1.0, 0.26), role)
+
+
+def test_every_role_is_described():
+    assert set(ROLES) == {"gate", "diffusion", "ring", "pin"}
+    assert all(ROLES.values())
 
 
 def test_box_arithmetic():

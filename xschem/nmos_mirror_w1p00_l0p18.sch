@@ -9,8 +9,8 @@ C {opin.sym} -240 -20 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -240 20 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.18u
-w=2u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -21,8 +21,8 @@ C {lab_pin.sym} 20 30 0 1 {name=p6 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2
 l=0.18u
-w=2u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

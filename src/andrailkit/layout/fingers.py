@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from .checks import check_length, check_names, check_net
 from .primitive import Box, Canvas, Dummy, Port, Primitive, cell_bbox
 from .tech import DEVICES, GRID, RULES, on_grid, snap, snap_down
 
@@ -30,16 +31,43 @@ def contact_count(width):
     return int((width - 2 * RULES["Cnt.c"] + RULES["Cnt.b"]) / pitch + 1e-9)
 
 
-def check_row(device, w, l, pattern, devices, dummy_net):
-    if device not in DEVICES:
+def check_size(device, w, l):
+    """Device, and the W and L of one finger against the contact column, Gat.a and the models."""
+    if not isinstance(device, str) or device not in DEVICES:
         raise ValueError(f"device: unknown device {device!r}, expected one of {sorted(DEVICES)}")
-    if not on_grid(w) or not on_grid(l):
-        raise ValueError(f"w, l: {w} and {l} um must lie on the {GRID} um grid")
-    if l < RULES["Gat.a"]:
-        raise ValueError(f"l: {l} um is below Gat.a ({RULES['Gat.a']} um)")
+    check_length("w", w)
+    check_length("l", l)
+    for parameter, value in (("w", w), ("l", l)):
+        if not on_grid(value):
+            raise ValueError(f"{parameter}: {value} um is off the {GRID} um grid")
     least_w = snap(RULES["Cnt.a"] + 2 * RULES["Cnt.c"])
+    low_w, high_w = DEVICES[device]["w_range"]
+    low_l, high_l = DEVICES[device]["l_range"]
     if w < least_w - 1e-9:
         raise ValueError(f"w: {w} um holds no contact column (Cnt.a + 2 Cnt.c = {least_w} um)")
+    if w > high_w + 1e-9:
+        raise ValueError(f"w: {w} um per finger is past the {device} model's {low_w} to {high_w} um")
+    if l < RULES["Gat.a"] - 1e-9:
+        raise ValueError(f"l: {l} um is below Gat.a ({RULES['Gat.a']} um)")
+    if not low_l - 1e-9 <= l <= high_l + 1e-9:
+        raise ValueError(f"l: {l} um is outside the {device} model's {low_l} to {high_l} um")
+
+
+def check_row(device, w, l, pattern, devices, dummy_net):
+    """Every check that finger_row makes on its row, with nothing drawn."""
+    check_size(device, w, l)
+    if not isinstance(pattern, str):
+        raise ValueError(f"pattern: {pattern!r} is no string of finger letters")
+    if not isinstance(devices, dict):
+        raise ValueError(f"devices: {devices!r} is no dict of letters to Terminals")
+    for letter, terminals in devices.items():
+        if not isinstance(letter, str) or len(letter) != 1:
+            raise ValueError(f"devices: {letter!r} is no single letter")
+        if not isinstance(terminals, Terminals):
+            raise ValueError(f"devices: {letter} maps to {terminals!r}, not to Terminals")
+        for role in ("gate", "drain", "source"):
+            check_net("devices", getattr(terminals, role), f"name for the {role} of {letter}")
+    check_net("dummy_net", dummy_net)
     if not pattern:
         raise ValueError("pattern: zero fingers")
     if pattern[0] != DUMMY or pattern[-1] != DUMMY:
@@ -54,8 +82,12 @@ def check_row(device, w, l, pattern, devices, dummy_net):
     unused = sorted(set(devices) - set(pattern))
     if unused:
         raise ValueError(f"pattern: devices {unused} have no finger")
-    if not dummy_net:
-        raise ValueError("dummy_net: empty net name")
+    most = DEVICES[device]["max_gates"]
+    for letter in sorted(devices):
+        if pattern.count(letter) > most:
+            raise ValueError(f"pattern: {pattern.count(letter)} fingers of device {letter} are past the "
+                             f"{most} gates of one device ({DEVICES[device]['kit_name']}_maxNG of the kit)")
+    strip_nets(pattern, devices, dummy_net)
 
 
 def strip_nets(pattern, devices, dummy_net):
@@ -80,7 +112,14 @@ def strip_nets(pattern, devices, dummy_net):
 
 
 def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
-    """One row of unit fingers on shared diffusion, assigned by pattern."""
+    """One row of unit fingers on shared diffusion, assigned by pattern.
+
+    w and l are the width and length of one finger in um. Each letter of pattern is one finger: a
+    letter of devices, or D for a dummy tied to dummy_net. A schematic gives a device of n fingers
+    as W = n x w with ng = n, and one device holds at most the kit's 100 gates (nmos_maxNG and
+    pmos_maxNG). Every check is made before the cell is created.
+    """
+    check_names(layout, name)
     check_row(device, w, l, pattern, devices, dummy_net)
     nets = strip_nets(pattern, devices, dummy_net)
 
@@ -168,8 +207,8 @@ def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
     jumpers = [net for net in gate_nets if net in track_nets]
     jumper_x = {net: snap(-JUMPER_GAP - k * LEVEL) for k, net in enumerate(jumpers)}
     ports = []
-    for net, y, xs in ([(n, gate_y[n], gate_vias[n]) for n in gate_nets]
-                       + [(n, track_y[n], strip_vias[n]) for n in track_nets]):
+    for net, y, xs, role in ([(n, gate_y[n], gate_vias[n], "gate") for n in gate_nets]
+                             + [(n, track_y[n], strip_vias[n], "diffusion") for n in track_nets]):
         xs = list(xs)
         if net in jumper_x:
             xs.append(jumper_x[net])
@@ -180,7 +219,7 @@ def finger_row(layout, name, device, w, l, pattern, devices, dummy_net):
             left = snap_down((left + right - MIN_TRACK) / 2)
             right = left + MIN_TRACK
         track = canvas.box("Metal2", left, y - TRACK / 2, right, y + TRACK / 2)
-        ports.append(Port(net, "Metal2", track))
+        ports.append(Port(net, "Metal2", track, role))
     for net, x in jumper_x.items():
         low, high = sorted((gate_y[net], track_y[net]))
         reach = RULES["Vn.a"] / 2 + RULES["Vn.c1"]

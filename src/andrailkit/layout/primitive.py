@@ -50,11 +50,25 @@ class Box:
         return cls(round(box.left, 6), round(box.bottom, 6), round(box.right, 6), round(box.top, 6))
 
 
+# what a port is, so that a net with several ports can be told apart
+ROLES = {
+    "gate": "Metal2 track of a gate level, above a finger row",
+    "diffusion": "Metal2 track of source or drain strips, below a finger row",
+    "ring": "Metal1 band of a guard ring",
+    "pin": "labelled pin of a top cell, with its pin shape and text",
+}
+
+
 @dataclass(frozen=True)
 class Port:
     net: str
     layer: str
     box: Box
+    role: str
+
+    def __post_init__(self):
+        if not isinstance(self.role, str) or self.role not in ROLES:
+            raise ValueError(f"role: {self.role!r} is not one of {', '.join(ROLES)}")
 
 
 @dataclass(frozen=True)
@@ -80,11 +94,21 @@ class Primitive:
     dummies: list = field(default_factory=list)
     fingers: str = ""
 
-    def port(self, net, layer=None):
-        for port in self.ports:
-            if port.net == net and (layer is None or port.layer == layer):
-                return port
-        raise KeyError(f"{self.cell.name}: no port on net {net}")
+    def port(self, net, layer=None, role=None):
+        """The one port of a net; layer and role narrow the choice, and two matches are an error."""
+        if role is not None and (not isinstance(role, str) or role not in ROLES):
+            raise ValueError(f"role: {role!r} is not one of {', '.join(ROLES)}")
+        found = [port for port in self.ports
+                 if port.net == net and (layer is None or port.layer == layer)
+                 and (role is None or port.role == role)]
+        if not found:
+            where = "".join(f" {key} {value}" for key, value in (("on", layer), ("as", role)) if value)
+            raise KeyError(f"{self.cell.name}: no port of net {net}{where}")
+        if len(found) > 1:
+            kinds = ", ".join(f"{port.role} on {port.layer}" for port in found)
+            raise ValueError(f"{self.cell.name}: net {net} has {len(found)} ports ({kinds}); "
+                             f"name a role ({', '.join(ROLES)})")
+        return found[0]
 
 
 class Canvas:
@@ -121,7 +145,7 @@ class Canvas:
         x, y = box.center
         text = db.DText(net, db.DTrans(db.DVector(snap(x), snap(y))))
         self.cell.shapes(self.layer(TEXT_LAYERS[metal])).insert(text)
-        return Port(net, metal, box)
+        return Port(net, metal, box, "pin")
 
 
 def cell_bbox(cell):

@@ -7,6 +7,8 @@ KLayout DRC deck reports them.
 
 import math
 
+from ..sizing.kit import DEVICES as MODELS
+
 GRID = 0.005
 DBU = 0.001
 
@@ -83,9 +85,12 @@ RULES = {
     "NW.f": 0.24,    # space to substrate tie
 }
 
+# w_range and l_range per finger are the models' own, kept with the sizing code. max_gates is the
+# kit's nmos_maxNG and pmos_maxNG (techParams of sg13g2_tech.json), the gates of one device.
 DEVICES = {
-    "sg13_lv_nmos": {"type": "n", "min_w": 0.15},
-    "sg13_lv_pmos": {"type": "p", "min_w": 0.15},
+    name: {"type": kind, "kit_name": kit_name, "max_gates": 100,
+           "w_range": MODELS[name].w_range, "l_range": MODELS[name].l_range}
+    for name, kind, kit_name in (("sg13_lv_nmos", "n", "nmos"), ("sg13_lv_pmos", "p", "pmos"))
 }
 
 
