@@ -458,3 +458,38 @@ These were found by the sizing code's core, by its tests and by the study of run
      - medium
      - MF1 stays at 2 um. The ringing budget and the settled drop in runs/sizing.md show such a latch at every corner.
      - Sizing budget "release ringing"; runs/sizing.md, column settled drop
+
+Findings from the third review of the landed code
+-------------------------------------------------
+
+These were found by trying the landed code (c70db10) as a new user would, and by the second simulations written for them. Figures are from runs/sizing.md of the run named at its head unless a test is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z22
+     - The precharge deck of the switch conduction budget set MC empty with ``.ic v(vc2)=0``. Its operating point failed gmin and source stepping at every corner, ngspice fell back to a transient op unseen, and that op left VC2 near VC1 (0.534 V against 0.555 V at sf_cold), so the residual was that of a precharge that had already happened: 0.17 mV at sf_cold where a deck that holds VC2 at ground by a switch until 2 ns gives 2.04 mV. The check of two tolerances agreed with itself, because both runs started from the same wrong point.
+     - high
+     - VC2 is held at ground by 1 S through the operating point, released over 1 to 2 ns; every node has 1e12 ohm to ground (``rshunt``) and Newton 5000 iterations, without which the string's inner nodes did not converge at reltol 1e-5 and 1e-6. The deck fails when VC2 starts more than 1 mV from ground, and ``run_deck`` fails every deck of the sizing code whose output says that a transient op started. A scratch deck at sf_cold with the clamp current of the 50 uA point, VC2 held by a switch (1e16 ohm off) and no shunt, gave 2.039 mV against 2.041 mV of the deck; the test holds the two within 0.05 mV at the 500 uA point.
+     - tests/test_sizing_run.py, test_the_precharge_agrees_with_a_deck_that_holds_vc2_by_a_switch_at_sf_cold; tests/test_sizing_inputs.py, test_a_precharge_whose_filter_capacitor_does_not_start_empty_fails and test_a_fallback_to_a_transient_op_fails_in_every_deck
+   * - Z23
+     - With MC empty at the start, M29 of 0.8 um leaves 3.64 mV at ss_cold with 70 % of the clamp current, past the 2.5 mV of the switch budget, and 2.04 mV at sf_cold with the corner's own current.
+     - medium
+     - The sweep of M29's width, now 0.3 to 1.5 um, takes 1.0 um: 1.40 mV at sf_cold and 1.65 mV at 70 % current at ss_cold. Its wider drain junction raises the worst filter offset from 3.76 to 4.78 mV at ss_cold, 0.22 mV inside the budget of 5 mV, so the filter offset has little room left for the start-up circuits of step 8.
+     - Sizing budgets "switch conduction" and "filter offset"; tests/test_sizing_run.py, test_the_precharge_keeps_its_limit_with_30_percent_less_clamp_current_at_ss_cold
+   * - Z24
+     - The hand check of the precharge's tail against g / C passed only from the wrong start of row Z22. With MC empty the residual at the pulses of 16 and 32 us is still 19 and 7.5 mV at ss_cold, where M29's source is VC2 and its VGS grows with the residual, and the decay there ran 1.41 times g / C.
+     - low
+     - The check takes the pulses of 48 and 64 us (3.4 and 1.6 mV) and g at the geometric mean of the two residuals.
+     - tests/test_sizing_probe.py, test_settling_of_the_precharge_against_on_conductance_over_mc
+   * - P12
+     - A 1:3 mirror drew DBBBBAABBD, so the output's centroid sat 1.33 finger pitches off the diode's, and every 1:1 mirror drew DBBAAD, 2 pitches off. Every run of one device has an even count (runs meet on the source, dummies on the rail), so the two centroids meet at the row's middle only where ratio x diode_fingers is a multiple of 4.
+     - medium
+     - The mirror takes 2 diode fingers at an even ratio and 4 at an odd one by default (DBBAAAABBD at 1:1), and refuses a diode count that cannot be drawn symmetric, naming the offset. The six 1:1 sample cells now have 4 diode and 4 output fingers, and their schematics follow.
+     - tests/test_mirror.py, test_centroids_coincide and test_odd_ratio_with_two_diode_fingers_is_refused; the six 1:1 sample cells in signoff/primitives.toml

@@ -21,9 +21,14 @@ On a fresh Debian machine with the ihp-sg13g2 kit under `$PDK_ROOT` and the `sig
 python3 -m venv build/venv && build/venv/bin/pip install klayout numpy pytest && make
 ```
 
+This line also needs xschem, KLayout, Magic, Netgen and ngspice on PATH. Only `bash .ci/run`
+installs them (with apt-get, see Tests); on a machine without them, run that first.
+
 The package runs from src/ (pytest and the layout scripts put it on the path), so it needs no
-install step. `make` netlists every schematic with xschem into build/xschem/, builds every layout with
-`klayout -zz -r` into build/gds/, and runs `signoff run` on every configuration in signoff/.
+install step. `make` signs off the sample cells of the primitive library: it netlists every
+schematic with xschem into build/xschem/, builds every layout with `klayout -zz -r` into
+build/gds/, and runs `signoff run` on every configuration in signoff/. `make sizing` sizes the
+enhancer (see Sizing of the enhancer); `make` does not run it.
 
 ## Tests
 
@@ -43,7 +48,7 @@ Known misses: cases that fail, are marked xfail and do not fail CI.
 
 | Case | What it shows |
 |---|---|
-| tests/test_sizing_probe.py, test_single_device_sink_against_the_ratio_of_aspects (tt; ss_cold now passes) | M19 (0.15 / 8 um), now only the paper's option outside the device table, carries 1.66 times (tt) and 0.84 times (ss_cold) the current that the ratio of aspects to the step-4 M17 over M18 gives (1.99 and 1.38 times against the step-3 reference); design review row Z15 |
+| tests/test_sizing_probe.py, test_single_device_sink_against_the_ratio_of_aspects, the tt case only (strict; the ss_cold case passes and is not marked) | M19 (0.15 / 8 um), now only the paper's option outside the device table, carries 1.66 times (tt) and 0.84 times (ss_cold) the current that the ratio of aspects to the step-4 M17 over M18 gives (1.99 and 1.38 times against the step-3 reference); design review row Z15 |
 | tests/test_sizing_step.py, test_a_step_soon_after_a_release_keeps_the_undershoot_row_at_ss_hot | a second 0 to 500 uA step 1 us after a release dips VOUT more than the undershoot row's 60 mV at ss_hot, because D7 still sits high from the release and the bucket has spent its charge; design review row L4 |
 
 ## Tools
@@ -67,13 +72,46 @@ Every recipe exports `PDK=ihp-sg13g2`, because the machine's default kit is anot
 | Primitive | Function | Returns | Drawn clean in the size sweep |
 |---|---|---|---|
 | finger row | `andrailkit.layout.finger_row` | unit fingers of one device type on shared diffusion, assigned by a pattern such as "DAABBAAD" | W 0.30 to 9.905 um, L 0.13 to 9.965 um, sg13_lv_nmos and sg13_lv_pmos |
-| mirror | `andrailkit.layout.mirror` | a 1:N mirror on one finger row, diode fingers in the middle, a dummy at each end | the same W and L, ratios 1 to 8, 2 diode fingers |
+| mirror | `andrailkit.layout.mirror` | a 1:N mirror on one finger row, the diode fingers in the middle between two equal output runs, a dummy at each end | the same W and L, ratios 1 to 8, 2 diode fingers (drawn before the centroid repair, so odd ratios had uneven runs) |
 | guard ring | `andrailkit.layout.guard_ring` | a closed p+ substrate ring or n-well ring around any box | the default width of 0.40 um around every row of the sweep |
+| ringed cell | `andrailkit.layout.ringed` | any drawn primitive in a guard ring tied to its rail, its pins labelled in a new top cell | every row of the sweep, as a mirror |
+| ringed mirror | `andrailkit.layout.ringed_mirror` | a mirror drawn by `mirror` and put in its ring by `ringed`, as the sample cells are | the eight sample cells |
 
-Each returns a `Primitive`: the cell, its bounding box in um, its ports (net, layer, box), the rings
-and the dummies it drew. Bad parameters raise `ValueError` naming the parameter before anything is
-drawn. The rule values the primitives draw to are in `andrailkit.layout.tech` under the kit's rule
-names.
+Each returns a `Primitive`: the cell, its bounding box in um, its ports, the rings and the dummies
+it drew. A port holds its net, layer, box and role:
+
+| Role | Port |
+|---|---|
+| gate | Metal2 track of a gate level, above a finger row |
+| diffusion | Metal2 track of source or drain strips, below a finger row |
+| ring | Metal1 band of a guard ring |
+| pin | labelled pin of a top cell, with its pin shape and text |
+
+A mirror's input has two ports, its gate track and the diode's drain track, so
+`Primitive.port(net, layer=None, role=None)` raises an error that lists the roles when more than
+one port matches; `port("IN", role="gate")` picks one.
+
+`w` and `l` are the width and length of one finger in um. A schematic gives a device of n fingers
+as W = n x w with ng = n. Every primitive checks all its arguments before it creates a cell and
+refuses a bad one with a `ValueError` that names the parameter: text, bools, NaN and infinities,
+W outside 0.30 to 10 um and L outside 0.13 to 10 um (the models' range per finger, held in
+`andrailkit.sizing.kit`), more than 100 fingers of one device (the kit's nmos_maxNG and
+pmos_maxNG), a cell name that is empty, holds white space or is already in the layout, and a ring
+kind that does not suit the core. A mirror's nets default by device type to IN, OUT and VSS for
+sg13_lv_nmos and to IN, OUT and VDD for sg13_lv_pmos. The rule values the primitives draw to are
+in `andrailkit.layout.tech` under the kit's rule names.
+
+Every run of one device in a row has an even number of fingers, because runs meet on the source
+and dummies on the rail. The diode's and the output's centroids therefore meet at the middle of
+the row only where the ratio times the diode fingers is a multiple of 4. By default a mirror takes
+2 diode fingers at an even ratio and 4 at an odd one (a 1:1 mirror is DBBAAAABBD, a 1:3 mirror
+DBBBBBBAAAABBBBBBD), and it refuses any other diode count that cannot be drawn symmetric, naming
+the offset it would leave and the count to use.
+
+`ringed(layout, name, core, kind, rail, pins=None)` carries the rail's Metal2 diffusion track
+across the ring on both sides and ties it to the ring with a Via1 at each end, so it refuses a
+tie that would cross other Metal2 of the core. `pins` lists the nets to label, each a net or a
+(net, role) pair; None labels every net of the core but the rail, which is labelled on its tie.
 
 Gate contacts sit above the row, one level per gate net on Metal2; source and drain strips run down
 to one Metal2 track per net below the row. A net that is both a gate and a strip net (a diode) is
@@ -115,19 +153,23 @@ one, and a ring width other than 0.40 um was not swept.
 |---|---|---|---|---|---|---|
 | nmos_mirror_1to4 | sg13_lv_nmos | 1.0 / 2.0 | DBBBBAABBBBD | p+ to VSS | 31.465 x 5.495 | IN, OUT, VSS |
 | pmos_mirror_1to2 | sg13_lv_pmos | 2.0 / 0.5 | DBBAABBD | n-well to VDD | 10.675 x 6.915 | IN, OUT, VDD |
-| nmos_mirror_w0p645_l0p24 | sg13_lv_nmos | 0.645 / 0.24 | DBBAAD | p+ to VSS | 6.625 x 5.14 | IN, OUT, VSS |
-| nmos_mirror_w0p30_l0p515 | sg13_lv_nmos | 0.30 / 0.515 | DBBAAD | p+ to VSS | 8.275 x 4.795 | IN, OUT, VSS |
-| nmos_mirror_w1p00_l0p18 | sg13_lv_nmos | 1.0 / 0.18 | DBBAAD | p+ to VSS | 6.265 x 5.495 | IN, OUT, VSS |
-| pmos_mirror_w0p645_l0p24 | sg13_lv_pmos | 0.645 / 0.24 | DBBAAD | n-well to VDD | 7.355 x 5.56 | IN, OUT, VDD |
-| pmos_mirror_w0p30_l0p515 | sg13_lv_pmos | 0.30 / 0.515 | DBBAAD | n-well to VDD | 9.005 x 5.215 | IN, OUT, VDD |
-| pmos_mirror_w1p00_l0p18 | sg13_lv_pmos | 1.0 / 0.18 | DBBAAD | n-well to VDD | 6.995 x 5.915 | IN, OUT, VDD |
+| nmos_mirror_w0p645_l0p24 | sg13_lv_nmos | 0.645 / 0.24 | DBBAAAABBD | p+ to VSS | 9.105 x 5.14 | IN, OUT, VSS |
+| nmos_mirror_w0p30_l0p515 | sg13_lv_nmos | 0.30 / 0.515 | DBBAAAABBD | p+ to VSS | 11.855 x 4.795 | IN, OUT, VSS |
+| nmos_mirror_w1p00_l0p18 | sg13_lv_nmos | 1.0 / 0.18 | DBBAAAABBD | p+ to VSS | 8.505 x 5.495 | IN, OUT, VSS |
+| pmos_mirror_w0p645_l0p24 | sg13_lv_pmos | 0.645 / 0.24 | DBBAAAABBD | n-well to VDD | 9.835 x 5.56 | IN, OUT, VDD |
+| pmos_mirror_w0p30_l0p515 | sg13_lv_pmos | 0.30 / 0.515 | DBBAAAABBD | n-well to VDD | 12.585 x 5.215 | IN, OUT, VDD |
+| pmos_mirror_w1p00_l0p18 | sg13_lv_pmos | 1.0 / 0.18 | DBBAAAABBD | n-well to VDD | 9.235 x 5.915 | IN, OUT, VDD |
 
-A is the diode, B the output. The sizes are the bounding boxes written by `make gds` at commit
-04496c5. The schematics in xschem/ are drawn apart from the layout. Ports are
-labelled on Metal2 in the top cell. The six 1:1 mirrors are the smallest sizes that broke Cnt.b
-(W an odd number of grid steps), M2.c1 (L an odd number of grid steps) and M1.b (L below 0.24 um)
-before the grid repair, each failing its rule when drawn by the code before it (design review,
-rows P9 to P11).
+A is the diode, B the output. The sizes are the bounding boxes printed by
+scripts/build_layout.py at commit b035979. The two first cells have the geometry they had at
+commit 04496c5: their layers were compared shape for shape with klayout.db before and after the
+repair. The schematics in
+xschem/ are drawn apart from the layout. Ports are labelled on Metal2 in the top cell, the input
+on its gate track. The six 1:1 mirrors are the smallest sizes that broke Cnt.b (W an odd number of
+grid steps), M2.c1 (L an odd number of grid steps) and M1.b (L below 0.24 um) before the grid
+repair, each failing its rule when drawn by the code before it (design review, rows P9 to P11).
+They were drawn with 2 diode fingers then (DBBAAD) and have 4 diode and 4 output fingers since
+the centroid repair (row P12).
 
 ## Sign-off of the primitives
 
@@ -150,6 +192,13 @@ simulated in these rows.
 make sizing          # python -m andrailkit.sizing: writes runs/sizing.md and xschem/psr_enhancer_sizes.spice
 make sizing-check    # the committed table against every budget at every corner; writes nothing
 ```
+
+Both recipes set `PDK=ihp-sg13g2`; the bare command (`PYTHONPATH=src build/venv/bin/python -m
+andrailkit.sizing`) needs it set by hand, and PDK_ROOT too. `--jobs N` runs N simulations at once
+and refuses a count below 1. A line goes to standard error as each corner (or each candidate
+length of M8 and width of M29) is done. The report and the table are checked for a writable place
+before the first simulation, and both are written together at the end, so a failure leaves both
+files as they were.
 
 `andrailkit.sizing` takes device parameters from small ngspice probes of the kit's models (one
 thread and one run folder each, the kit's .spiceinit copied beside the deck): the subthreshold
@@ -221,14 +270,21 @@ step 8 must deliver at every corner.
 | turn-off edge assumed | 1 ns |
 | VC1 minus VC2 left 1 us after the pulse | at most 2.5 mV, and with the leakage offset at most 5 mV |
 
+The precharge deck starts with MC empty: VC2 is held at ground by 1 S through the operating point
+and let go over the first 2 ns, and the run fails when VC2 starts more than 1 mV from ground or
+when ngspice falls back to a transient op (design review Z22). Every deck of the sizing code fails
+on such a fallback. M29's width is the one of least worst filter offset among the widths whose
+precharge still meets 2.5 mV with 70 % of the clamp current; 1.0 um is the narrowest that does,
+and it leaves the filter offset 0.22 mV inside its budget at ss_cold (row Z23).
+
 runs/sizing.md is the report of the last `make sizing`, with the command and commit at its head
-(9eab7c2). In that run every budget but the undershoot is met at every corner. The PSR at 1 kHz
+(931000f). In that run every budget but the undershoot is met at every corner. The PSR at 1 kHz
 of the core as drawn is -33.5 dB at worst (ff_hot, 500 uA), the phase margin at least 51.4
 degrees (ff_hot, 0 uA), the undershoot 32.7 to 65.0 mV (ss_hot), the ringing at most 0.07 mV
 (sf_hot), the least bias current 0.339 uA (sf_hot), the dropout as drawn at most 105 mV (ss_hot)
 and Iq at most 8.80 uA (ss_cold, of which the bleeder is 3.51 uA). M8 is 210 um at L = 0.2 um,
-M29 is 0.8 um, MC is 52 by 52 um, the worst filter offset is 3.76 mV at ss_cold (mostly M29's
-drain junction), the worst precharge residual 0.17 mV (sf_cold), the pass headroom 67 mV
+M29 is 1.0 um, MC is 52 by 52 um, the worst filter offset is 4.78 mV at ss_cold (mostly M29's
+drain junction), the worst precharge residual 1.40 mV (sf_cold), the pass headroom 67 mV
 (ss_cold) and the branch sum of the quiescent current 8.76 uA. The fault width of
 undersized_pass_dropout is 8 fingers of 5 um (half of the 84.6 um that carries 500 uA within the
 150 mV dropout limit at ss_cold). `make test` runs the same evaluation on the committed table
