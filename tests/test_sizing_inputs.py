@@ -230,6 +230,11 @@ def test_the_same_deck_twice_at_once_runs_in_two_folders():
     assert all(figures(output, ["r"], "twice")["r"] == pytest.approx(1e3) for output in outputs)
 
 
+def one_switch_precharge(parts):
+    return probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
+                           [(parts["M29"], "vc2", "vc1", "vss", "high")], 1e-6, TT, 20e-6)
+
+
 @pytest.mark.parametrize("start, fails", [(0.9e-3, False), (-0.9e-3, False), (1.1e-3, True),
                                          (-1.1e-3, True), (0.534, True)])
 def test_a_precharge_whose_filter_capacitor_does_not_start_empty_fails(monkeypatch, start, fails):
@@ -237,8 +242,7 @@ def test_a_precharge_whose_filter_capacitor_does_not_start_empty_fails(monkeypat
     parts = precharge_parts()
     printed = f"start = {start}\nresidual = 1e-3\nvc1 = 0.5\n"
     monkeypatch.setattr(probe, "run_deck", lambda deck, name, files=(): (printed, {}))
-    call = lambda: probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
-                                   [(parts["M29"], "vc2", "vc1", "vss", "high")], 1e-6, TT, 20e-6)
+    call = lambda: one_switch_precharge(parts)
     if fails:
         with pytest.raises(SizingError, match="VC2 starts at"):
             call()
@@ -251,8 +255,7 @@ def test_a_precharge_deck_that_prints_no_start_fails(monkeypatch):
     monkeypatch.setattr(probe, "run_deck",
                         lambda deck, name, files=(): ("residual = 1e-3\nvc1 = 0.5\n", {}))
     with pytest.raises(SizingError, match="start"):
-        probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
-                        [(parts["M29"], "vc2", "vc1", "vss", "high")], 1e-6, TT, 20e-6)
+        one_switch_precharge(parts)
 
 
 @pytest.mark.parametrize("residuals, fails", [((1.0e-3, 1.04e-3), False), ((1.0e-3, 1.06e-3), True),
@@ -266,8 +269,7 @@ def test_a_precharge_that_moves_with_the_tolerance_fails(monkeypatch, residuals,
         return f"start = 2e-5\nresidual = {value}\nvc1 = 0.45\n", {}
 
     monkeypatch.setattr(probe, "run_deck", run)
-    call = lambda: probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
-                                   [(parts["M29"], "vc2", "vc1", "vss", "high")], 1e-6, TT, 20e-6)
+    call = lambda: one_switch_precharge(parts)
     if fails:
         with pytest.raises(SizingError, match="moved by"):
             call()

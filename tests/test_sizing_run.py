@@ -205,30 +205,29 @@ def test_the_first_five_pmos_switches_leave_vc2_near_ground_at_ss_cold():
     assert abs(values["residual"]) < 0.1 * abs(values["residual_five_pmos"])
 
 
+def committed_precharge(name, share=1.0):
+    """The table's precharge at a corner with a share of its clamp current at 500 uA."""
+    devices = read_sizes()
+    parts = table(devices)
+    corner = kit.corner_named(name)
+    bias, _ = analysis.bias_current(devices, corner)
+    current = share * analysis.operating(devices, corner, bias, 500e-6)["i_clamp"]
+    found = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
+                            analysis._switches(parts), current, corner, PULSE_WIDTH, PULSE_EDGE)
+    return parts, corner, current, found
+
+
 def test_the_precharge_keeps_its_limit_with_30_percent_less_clamp_current_at_ss_cold():
     # M29's gate drive is VSG5, which falls as the clamp current falls; at 60 % of the simulated
     # current the residual passes its limit at ss_cold (design review Z13)
-    devices = read_sizes()
-    parts = table(devices)
-    ss_cold = kit.corner_named("ss_cold")
-    bias, _ = analysis.bias_current(devices, ss_cold)
-    current = analysis.operating(devices, ss_cold, bias, 500e-6)["i_clamp"]
-    found = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
-                            analysis._switches(parts), 0.7 * current, ss_cold, PULSE_WIDTH,
-                            PULSE_EDGE)
+    found = committed_precharge("ss_cold", 0.7)[-1]
     assert 0 < found["residual"] < bud.SWITCH_RESIDUAL_LIMIT
 
 
 def test_the_precharge_agrees_with_a_deck_that_holds_vc2_by_a_switch_at_sf_cold():
     # second simulation of the same devices: VC2 held at ground by a switch until 2 ns, no
     # shunt on the nodes, and the default tolerance at which its operating point converges
-    devices = read_sizes()
-    parts = table(devices)
-    sf_cold = kit.corner_named("sf_cold")
-    bias, _ = analysis.bias_current(devices, sf_cold)
-    current = analysis.operating(devices, sf_cold, bias, 500e-6)["i_clamp"]
-    found = probe.precharge(parts["M5"], parts["M6"], parts["MR1"], 5, parts["MC"],
-                            analysis._switches(parts), current, sf_cold, PULSE_WIDTH, PULSE_EDGE)
+    parts, sf_cold, current, found = committed_precharge("sf_cold")
 
     vdd, off = sf_cold.vdd, PULSE_WIDTH + PULSE_EDGE
     stop = off + 1e-6
