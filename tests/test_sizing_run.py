@@ -276,18 +276,22 @@ def test_workers_takes_only_a_whole_count_of_at_least_one(jobs, fails):
 
 @pytest.mark.parametrize("first", [0, 1])
 def test_work_in_parallel_keeps_the_order_and_reports_each_as_it_ends(first):
-    # the item that is not first waits until the first has ended, so they end in that order
-    ended = threading.Event()
+    # the item that is not first waits until the first has been reported, so they end in that
+    # order whatever the threads do
+    reported = threading.Event()
+    lines = []
+
+    def progress(line):
+        lines.append(line)
+        if line.startswith(f"item {first} "):
+            reported.set()
 
     def work(item):
         if item != first:
-            assert ended.wait(10)
-        else:
-            ended.set()
+            assert reported.wait(10)
         return item * 10
 
-    lines = []
-    found = analysis.in_parallel(work, [0, 1], 2, lines.append, label=lambda item: f"item {item}")
+    found = analysis.in_parallel(work, [0, 1], 2, progress, label=lambda item: f"item {item}")
     assert found == [0, 10]
     assert [line.split(" done")[0] for line in lines] == [f"item {first}", f"item {1 - first}"]
     assert lines[-1].startswith(f"item {1 - first} done, 2 of 2 after")

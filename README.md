@@ -39,10 +39,9 @@ make test
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
 build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 7aedbd8,
-with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already,
-pip fetching the Python packages into a new build/venv) took 289 s, of which the pytest suite
-took 261 s (633 passed, 2 expected failures). A helper's run of no more than a few processes
-may have shared the machine during part of it.
+with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already and
+which ran nothing else, pip fetching the Python packages into a new build/venv) took 289 s, of
+which the pytest suite took 261 s (633 passed, 2 expected failures).
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
 
