@@ -45,7 +45,7 @@ DEVICES = (
     Device("M18", LV_N, 8.0, 4.0, 2, "CTAT bias", "cascode of M17"),
     # bias start-up
     Device("M20", LV_N, 0.5, 1.0, 1, "bias start-up", "pulls the bias net while C1 charges"),
-    Device("M21", LV_P, 0.5, 1.0, 1, "bias start-up", "charges C1 once the bias runs"),
+    Device("M21", LV_N, 0.5, 1.0, 1, "bias start-up", "charges C1 once the bias runs, gate on VBN"),
     # output clamp
     Device("M5", HV_P, 6.0, 0.5, 1, "output clamp", "diode with M6, sets VC1 = VDD - VSG5"),
     Device("M6", HV_P, 10.0, 0.5, 4, "output clamp", "composite partner of M5"),
@@ -65,7 +65,7 @@ DEVICES = (
              "pseudo-resistor unit, gate on its end towards VC1, in the string's n-well on VC1") for index in range(1, 6)),
     Device("MC", "cap_cmim", 52.0, 52.0, 1, "low-pass filter", "filter capacitor on VC2"),
     # filter start-up
-    Device("M22", LV_P, 0.15, 4.0, 1, "filter start-up", "charges C2 at power-up"),
+    Device("M22", LV_N, 0.15, 4.0, 1, "filter start-up", "charges C2 once the bias runs, gate on VBN"),
     *(Device(f"M{index}", LV_P, 1.0, 0.13, 1, "filter start-up", "inverter PMOS")
       for index in (23, 25, 27)),
     *(Device(f"M{index}", LV_N, 0.5, 0.13, 1, "filter start-up", "inverter NMOS")
