@@ -1,6 +1,6 @@
 * psr_enhancer device table
 * generated file, do not edit: written by python -m andrailkit.sizing
-* Command: `python -m andrailkit.sizing --jobs 4` at commit 931000f, 9 corners in 261 s.
+* Command: `python -m andrailkit.sizing --jobs 4` at commit 43a1bf7, 9 corners in 319 s.
 * w is the total width (every finger), l the length; a cap_cmim or rppd has w and l only
 * a device's model and role stand in the sizing code's table (andrailkit.sizing.design)
 .param m1_w=2u m1_l=0.5u m1_ng=1
