@@ -10,7 +10,8 @@ PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CELLS := nmos_mirror_1to4 pmos_mirror_1to2 \
   nmos_mirror_w0p645_l0p24 nmos_mirror_w0p30_l0p515 nmos_mirror_w1p00_l0p18 \
   pmos_mirror_w0p645_l0p24 pmos_mirror_w0p30_l0p515 pmos_mirror_w1p00_l0p18
-CONFIGS := primitives
+BENCHES := psr_enhancer_tb_dc
+CONFIGS := primitives psr_enhancer
 BENCH ?= nmos_mirror
 CONFIG ?= primitives
 JOBS ?= 4
@@ -19,11 +20,22 @@ JOBS ?= 4
 
 all: signoff
 
-# schematics to build/xschem
-netlist: $(CELLS:%=build/xschem/%.spice)
+# schematics and testbenches to build/xschem, with the kit's .spiceinit beside the decks
+netlist: $(CELLS:%=build/xschem/%.spice) build/xschem/psr_enhancer.spice \
+  $(BENCHES:%=build/xschem/%.spice) build/xschem/.spiceinit
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
+build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh xschem/xschemrc
 	scripts/netlist.sh $< build/xschem
+
+build/xschem/psr_enhancer.spice: $(wildcard xschem/psr_*.sch xschem/psr_*.sym) scripts/netlist.sh xschem/xschemrc
+	scripts/netlist.sh xschem/psr_enhancer.sch build/xschem
+
+build/xschem/psr_enhancer_tb_%.spice: xschem/psr_enhancer_tb_%.sch xschem/psr_enhancer.sym build/xschem/psr_enhancer.spice
+	scripts/netlist.sh $< build/xschem --bench
+
+build/xschem/.spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+	mkdir -p build/xschem
+	cp $< $@
 
 # layouts to build/gds
 gds: build/gds/.built
