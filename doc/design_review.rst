@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings on the design of the PSR enhancer and its primitive library. Each finding is given with the case that makes it fail, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R17, R19 and R20 come from "Design review of the plan" and its later sections, and S1 from a second reading of "AndRailKit architecture". A case that breaks a binding row of the specification is rated high. Step numbers refer to section "Order of work" of "AndRailKit architecture". The project is at step 5 (the loop of the core: compensation, bleeder, load-step path, phase margin and load step), so a finding whose test belongs to a later step is not covered yet. Step 4 changed sizes, tied M3's well to VDD and left M19 out, which is one of the two bias cores that "AndRailKit architecture" already allows, so it took no design review of its own. Step 5 added the load-step path, which the plan leaves to this step, and its design review is in section "Review of the loop change (step 5)". Figures quoted from runs/sizing.md come from the run of ``make sizing`` named at its head.
+This table holds the findings on the design of the PSR enhancer and its primitive library. Each finding is given with the case that makes it fail, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R17, R19 and R20 come from "Design review of the plan" and its later sections, and S1 from a second reading of "AndRailKit architecture". A case that breaks a binding row of the specification is rated high. Step numbers refer to section "Order of work" of "AndRailKit architecture". The project is at step 6 (the block's schematic with its dc and sizing benches, judged on the schematic), so a finding whose test belongs to a later step is not covered yet. Step 4 changed sizes, tied M3's well to VDD and left M19 out, which is one of the two bias cores that "AndRailKit architecture" already allows, so it took no design review of its own. Step 5 added the load-step path, which the plan leaves to this step, and its design review is in section "Review of the loop change (step 5)". Figures quoted from runs/sizing.md come from the run of ``make sizing`` named at its head.
 
 .. list-table::
    :header-rows: 1
@@ -493,3 +493,43 @@ These were found by trying the landed code (c70db10) as a new user would, and by
      - medium
      - The mirror takes 2 diode fingers at an even ratio and 4 at an odd one by default (DBBAAAABBD at 1:1), and refuses a diode count that cannot be drawn symmetric, naming the offset. The six 1:1 sample cells now have 4 diode and 4 output fingers, and their schematics follow.
      - tests/test_mirror.py, test_centroids_coincide and test_odd_ratio_with_two_diode_fingers_is_refused; the six 1:1 sample cells in signoff/primitives.toml
+
+Findings from the schematic's operating point (step 6)
+------------------------------------------------------
+
+These were found by running the dc bench of the drawn block (xschem/psr_enhancer_tb_dc.sch) under ``signoff run signoff/psr_enhancer.toml`` and on copies of its decks, and by ``make sizing-check`` on scratch copies of the device table. The figures of the signoff run are in README.md, section "Benches of the enhancer".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss_cold and fs_cold the dc bench finds no operating point. With the bench's corner-independent nodesets the first point of the tie sweep fails gmin and source stepping; with the sizing code's own voltages of ss_cold as nodesets it converges while the ties on VC2 and GH carry 10^-11.5 S and more, and fails from about 10^-12 S on, at every abstol and gmin from 1e-12 to 1e-18 and with steps of 0.05 decade. Just before, DX minus GH grows from 0.09 to 0.58 mV over half a decade. The transient op that ngspice falls back to leaves GH 178 mV (ss_cold) and 74 mV (fs_cold) below DX and the pulse generator's input at 0.53 V, so its figures are no operating point. The sizing code's core never met this, because it ties VC2 by an inductor and GH by 1e10 ohm.
+     - high
+     - None yet. The bench fails those runs through its post script, so the dropout, iq and own rows stay open on the schematic. The hold of GH at the cold corners (MD5 against MD6's drain leakage) belongs to the start-up of step 8, which drives MD6; the nodesets of the cold corners belong with it.
+     - dc bench, post script benches/op_fallback.py; signoff/pending rows ``spec:*/schematic``
+   * - B2
+     - At rest M30's gate is at VDD, and its drain then puts current into VC2 that the filter offset budget does not count (its probe takes M30's gate current only): the bench reads VC2 3.2 to 6.1 mV above VC1 at tt and 11.1 to 17.5 mV above it at sf_cold, against the budget of 5 mV, and the dropout at sf_cold falls by as much. Attempt 1: M30's gate at rest on VC1, its inverter fed from VC1 (scratch decks at tt and sf_cold gave -0.75 and -6.9 mV), but ``--check`` then missed the filter corner (15.91 Hz against 15.85 Hz) and the PSR paths (-32.09 dB against -33 dB) at ff_hot, where M30 at VSG = 0 leaks across the string. Attempt 2: M30 of 0.3 um with its gate at VDD; the switch conduction at sf_cold then reached 5.04 mV against 2.5 mV.
+     - high
+     - None yet; M30 stays at 1.0 / 0.45 um with its gate at VDD at rest, as the sizing code assumes. The filter offset budget must count M30's drain current with its gate at VDD, and the start-up of step 8 must choose M30's rest gate with the filter corner and the PSR paths at ff_hot.
+     - dc bench, figure filter_offset_mv; README.md, section "Benches of the enhancer"
+   * - B3
+     - Over the last decade of the tie's release VC1 minus VC2 still moves 1.30 mV at ff_cold and 500 uA, and 1.45 and 2.15 mV at sf_cold, past the bench's own bound of 1 mV, while the decade of abstol and gmin moves it by 0 mV. At the default reltol ngspice resolves VC2, on 1e12 to 1e13 ohm, only to about a millivolt; at reltol 1e-5 and 1e-6 Newton found no operating point at tt at all.
+     - medium
+     - None yet; the own row vc2_release stays open on the schematic. The decade check of abstol and gmin alone would have passed these runs.
+     - own row vc2_release of signoff/psr_enhancer.toml
+   * - B4
+     - The fault undersized_pass_dropout draws M8 with 40 um, half the least width at ss_cold. At the six corners whose runs converged in its planted run the dropout was 80.1 to 121.8 mV, inside the limit of 150 mV, so only ss_cold could show the fault, and there the bench finds no operating point (row B1). spec:dropout also waits for the layout, so signoff reports that the fault can catch nothing yet.
+     - medium
+     - None yet; the fault stands in signoff/pending until the dropout row passes at ss_cold on the clean design.
+     - [[fault]] undersized_pass_dropout of signoff/psr_enhancer.toml
+   * - B5
+     - In the sizing code's device table M21 and M22 were lv PMOS, with no connection given. A PMOS that pulls a node towards VSS stops about its threshold above it, so the gate of M20 or the input of the first inverter would rest at a few hundred millivolts, half on. A first scratch deck with M22 as a PMOS diode put the inverter's input at 0.46 V at ss_cold, but that deck's operating point had fallen back to a transient op, so the figure is no more than a hint.
+     - medium
+     - M21 and M22 are lv NMOS with their gates on VBN, so each discharges its capacitor once the bias runs and carries no current at rest.
+     - runs/sizing.md, device table (commit 43a1bf7); dc bench, figure iq_ua

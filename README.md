@@ -10,8 +10,9 @@ plan), drawn clean over the sizes of a sweep of W and L, and the enhancer's sizi
 device table, its switch conduction budget and its simulated mirror currents (steps 2 and 3), the
 core as drawn with its bias core and its PSR at 1 kHz by path (step 4), and its loop: the
 compensation, a bleeder and a load-step path, with the phase margin and the load step held at
-every corner (step 5). The enhancer's schematic, layout and benches are not built yet;
-signoff/pending lists every part of the specification that is still open.
+every corner (step 5). The enhancer is drawn as an xschem schematic with its dc and sizing
+benches and judged by `signoff` on the schematic (step 6); its layout and its other benches are
+not built yet. signoff/pending lists every part of the specification that is still open.
 
 ## Set-up and main job
 
@@ -25,9 +26,10 @@ This line also needs xschem, KLayout, Magic, Netgen and ngspice on PATH. Only `b
 installs them (with apt-get, see Tests); on a machine without them, run that first.
 
 The package runs from src/ (pytest and the layout scripts put it on the path), so it needs no
-install step. `make` signs off the sample cells of the primitive library: it netlists every
-schematic with xschem into build/xschem/, builds every layout with `klayout -zz -r` into
-build/gds/, and runs `signoff run` on every configuration in signoff/. `make sizing` sizes the
+install step. `make` netlists every schematic and testbench with xschem into build/xschem/ (the
+kit's .spiceinit copied beside the decks), builds every layout with `klayout -zz -r` into
+build/gds/, and runs `signoff run` on both configurations in signoff/: primitives.toml for the
+sample cells of the primitive library and psr_enhancer.toml for the enhancer. `make sizing` sizes the
 enhancer (see Sizing of the enhancer); `make` does not run it.
 
 ## Tests
@@ -38,10 +40,11 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit 7aedbd8,
-with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already and
-which ran nothing else, pip fetching the Python packages into a new build/venv) took 289 s, of
-which the pytest suite took 261 s (633 passed, 2 expected failures).
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit bf1bbaf,
+with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already,
+pip fetching the Python packages into a new build/venv) took 719 s, of which the pytest suite took
+324 s (672 passed, 2 expected failures) and the enhancer's signoff run, with its planted fault,
+about 6 min.
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
 
@@ -56,7 +59,7 @@ Known misses: cases that fail, are marked xfail and do not fail CI.
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction, the specification's rows and the planted faults |
 | KLayout | layout build (`klayout -zz -r` with `KLAYOUT_PATH` set to the kit's KLayout folder) |
-| xschem | schematics and their netlists |
+| xschem | schematics and their netlists (`scripts/netlist.sh SCHEMATIC OUTPUT_DIR [--bench]`, with the project's xschem/xschemrc, which adds xschem/ to the kit's symbol path) |
 | ngspice, Magic, Netgen | run by signoff |
 | Python 3.11, klayout, numpy, pytest | the package and its tests |
 
@@ -184,6 +187,118 @@ CI run at commit 04496c5, which ended in SIGNOFF PASS with the four faults caugh
 
 The bench drives 1 uA into the diode and holds the output at the diode's voltage. Mismatch is not
 simulated in these rows.
+
+## The enhancer's schematic
+
+The block is xschem/psr_enhancer.sch with its symbol xschem/psr_enhancer.sym, whose only ports
+are VDD, VOUT and VSS. Each group of the device table is a subcircuit with its own schematic and
+symbol, instantiated once in the top cell:
+
+| Instance | Subcircuit | Devices | Ports |
+|---|---|---|---|
+| xbias | psr_ctat_bias | M1 to M4, M15 to M18 (the replica clamp M1, M4 against M2 is part of the bias loop) | VDD VSS G VBN |
+| xstart | psr_bias_startup | M20, M21, C1 | VDD VSS G VBN |
+| xclamp | psr_output_clamp | M5, M6, M7 | VDD VC1 VC2 VOUT D7 |
+| xshift | psr_level_shifter | M9, M10 | VDD VSS VC1 D7 G8 |
+| xsinks | psr_current_sinks | M11 to M14 | VSS VBN VC1 D7 R11 |
+| xpass | psr_pass_device | M8 | VDD VOUT G8 |
+| xfilter | psr_lowpass_filter | MR1 to MR5, MC | VSS VC1 VC2 |
+| xfstart | psr_filter_startup | M22 to M30, C2 | VDD VSS VBN VC1 VC2 PULSE |
+| xcomp | psr_compensation | RM, CM, CC | VSS VOUT D7 R11 |
+| xbleed | psr_bleeder | MB1, MB2 | VSS VOUT VBN |
+| xdetect | psr_step_detector | MD1 to MD6, CH | VSS VOUT VC2 GX DX GH PULSE |
+| xpull | psr_step_pulldown | MF1 to MF7, CK | VDD VSS GX VBN D7 |
+
+Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, rppd,
+cap_cmim) at the size of xschem/psr_enhancer_sizes.spice; there is no ideal element in the block
+and no m= on an instance of a project subcircuit. The nets that benches steer or probe are nets
+of the top cell, so that the layout can label them: G and VBN (bias), VC1, VC2, D7, G8, R11, GX,
+DX, GH and PULSE.
+
+The schematics and symbols were drawn by `python3 scripts/draw_schematics.py` from the group
+netlist xschem/psr_enhancer_groups.spice and the device table; each sheet says so, and a test
+fails when the committed files differ from what the script draws. A change of a group is made in
+the group netlist and drawn again.
+
+`PYTHONPATH=src python -m andrailkit.checks.devices NETLIST` compares the netlist that xschem
+writes with the device table: every device of the table must be there exactly once, with its
+model, W, L and fingers, and nothing else may be; m=1 is required on every kit device and no m=
+is allowed on a project subcircuit. It prints each difference and exits 1, or prints
+`devices: 57 compared, no difference`. tests/cases/devices holds cases with a changed W, a
+missing device and a garbled table, each of which fails.
+
+Both start-up circuits are drawn in a first form; their benches and faults come with step 8.
+In the bias start-up, C1 runs from VDD to a node that M20 (lv NMOS) turns on to pull G down while
+the supply rises, and M21, an lv NMOS on VBN, discharges that node once the bias runs. In the
+filter start-up, C2 lifts the input of three lv inverters while the supply rises, and M22, an lv
+NMOS on VBN, discharges it once the bias runs; the inverters drive M29 and MD6 with PULSE and M30
+with its complement. At the operating point both inputs sit at 0 V, PULSE is low and M30's gate
+is at VDD.
+
+## Benches of the enhancer
+
+The benches are xschem testbench schematics (xschem/psr_enhancer_tb_*.sch) that instantiate the
+symbol and netlist with `--bench` into build/xschem/, where signoff reads them.
+
+| Bench | Source | Figures |
+|---|---|---|
+| dc | xschem/psr_enhancer_tb_dc.sch, with the post script benches/op_fallback.py | dropout_mv, iq_ua (supply current less the load), vout_v, ibias_ua, filter_offset_mv (VC1 minus VC2), hold_offset_mv (DX minus GH), vc2_release_mv, vc2_shift_mv, gh_shift_mv, fallback_ops |
+| sizing | `python -m andrailkit.sizing --bench` | dropout_mv of the sizing equations at the corner, vsd7_mv, ibias_ua |
+
+VC2 and GH hang on 1e12 to 1e14 ohm, so the dc bench does not take a single .op. It sets nodesets
+on the labelled nets (VC2 from the same guess as VC1, GH from that of DX), ties VC2 to VC1 and GH
+to DX through B-sources of 10^-Vtie siemens and sweeps Vtie from 0 to 18 in half decades, each
+point starting from the last, with abstol and gmin at 1e-18. The figures are those of the last
+point, where the ties carry 1e-18 S. vc2_release_mv is how far VC1 minus VC2 moved over the last
+decade of the sweep. The sweep is then repeated with abstol and gmin at 1e-19, and vc2_shift_mv
+and gh_shift_mv are how far VC1 minus VC2 and DX minus GH moved (design review R18 and L9). The
+post script fails every run whose ngspice log says that a transient op started, and every run
+whose log does not reach the end of its .control section.
+
+ibias_ua is read from a voltage that the layout labels: a copy of M18 over M17 in the testbench,
+its gates on VBN and its drain held at VBN, carries the bias current. At tt with no load it reads
+0.5225 uA; the sizing code's bias core at tt gives 0.522 uA (runs/sizing.md, section "Core as
+drawn"), and the current of M18 itself printed in a copy of that deck with
+`@n.xdut.xbias.xm18.nsg13_lv_nmos[ids]` reads 0.5225 uA as well (a scratch copy of the tt deck at
+0 uA from that run, not part of CI).
+
+The project's own rows in signoff/psr_enhancer.toml are: bias_floor (ibias_ua at least 0.25 uA,
+the sizing code's floor, far above the zero-current state), vc2_decade and gh_decade (at most
+1 mV) and vc2_release (at most 1 mV), each at 0 and 500 uA at every corner.
+
+The `signoff run signoff/psr_enhancer.toml` of the CI run at commit bf1bbaf (6 min on 8 cores,
+fault included) gave, on the schematic, at the corners whose operating point was found:
+
+| Corner | dropout at 500 uA, mV | Iq at 0 / 500 uA, uA | ibias, uA | VC1 minus VC2 at 0 / 500 uA, mV | vc2_release at 500 uA, mV |
+|---|---|---|---|---|---|
+| tt | 86.4 | 6.36 / 6.37 | 0.523 | -3.16 / -6.08 | 0.87 |
+| ss_hot | 104.9 | 4.48 / 4.49 | 0.366 | 0.81 / -0.27 | 0.36 |
+| ff_cold | 79.5 | 8.14 / 8.15 | 0.669 | -3.21 / -2.42 | 1.29 |
+| ff_hot | 99.3 | 4.44 / 4.47 | 0.346 | 0.02 / 0.03 | 0.02 |
+| sf_cold | 65.7 | 8.26 / 8.28 | 0.684 | -11.07 / -17.50 | 2.15 |
+| sf_hot | 101.6 | 4.20 / 4.22 | 0.340 | 0.04 / 0.04 | 0.01 |
+| fs_hot | 103.7 | 4.47 / 4.47 | 0.361 | 0.35 / 0.36 | 0.47 |
+
+At ss_cold and fs_cold the dc bench finds no operating point, and those runs fail (design review
+B1). With corner-independent nodesets the first point of the sweep already fails there; with the
+sizing code's own voltages of that corner as nodesets it converges until the ties fall past about
+1e-12 S, where the solution with GH near DX ends and ngspice falls back to a transient op, at
+every abstol and gmin from 1e-12 to 1e-18. The dropout, iq and own rows therefore stay open on
+the schematic. The negative offsets at tt, ff_cold and sf_cold are VC2 above VC1: M30's drain
+takes current from its gate at VDD at rest, which the filter offset budget's gate-current probe
+does not see (design review B2). The 30 mismatch samples at tt hold the dropout between 79.4 and
+97.2 mV (sigma 4.02 mV, which measures the stretch row dropout_sigma on the schematic).
+
+The sizing bench gives 94.00 mV at tt and 50 uA, against 88.35 mV from the dc bench, 6.4 % apart
+(the goal dropout_hand_vs_op allows 20 %; it is judged on the extracted figures once the layout
+exists).
+
+The fault undersized_pass_dropout (tests/faults/undersized_pass_dropout.patch) draws M8 with the
+8 fingers that the device table names (40 um). Its planted run in that signoff run failed only the
+rows of dropout: spec dropout (no layout) and dropout/schematic, where 3 of 9 runs gave no value
+(ss_cold, fs_cold and sf_cold fell back to a transient op); at the six other corners the dropout
+was 80.1 to 121.8 mV, inside the limit. The fault can catch nothing until the dropout row passes
+on the clean design, so it stands in signoff/pending (design review B4).
 
 ## Sizing of the enhancer
 
