@@ -24,7 +24,6 @@ NAMED = ("G", "VBN", "VC1", "VC2", "D7", "G8", "GX", "DX", "GH")
 
 def netlist(schematic, folder, *options):
     environment = dict(os.environ, HOME=str(folder), PDK="ihp-sg13g2")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
     subprocess.run(["scripts/netlist.sh", str(schematic), str(folder), *options], cwd=ROOT,
                    env=environment, check=True, capture_output=True, text=True)
     return folder / f"{Path(schematic).stem}.spice"
