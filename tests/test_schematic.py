@@ -86,8 +86,18 @@ def test_the_pass_fault_draws_the_width_the_sizing_code_names():
     assert f"\n-w={m8.width:g}u\n-ng={m8.ng}\n" in patch
 
 
-def fallback_run(folder, text):
+CELLS = """.subckt psr_enhancer VDD VOUT VSS
+xfilter VSS VC1 VC2 psr_lowpass_filter
+XM8 VOUT G8 VDD VDD sg13_lv_pmos w=210u l=0.2u ng=42 m=1
+.ends
+"""
+DECK = "xdut vdd vout 0 psr_enhancer\nBtie xdut.vc1 xdut.vc2 I=(v(xdut.vc1)-v(xdut.vc2))*1e-18\n"
+
+
+def fallback_run(folder, text, deck=DECK, cells=CELLS):
     (folder / "run.log").write_text(text)
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
     return op_fallback.main({"SIGNOFF_DIR": str(folder)})
 
 
@@ -109,3 +119,26 @@ def test_the_post_script_fails_without_a_log(environ):
 
 def test_the_post_script_fails_a_log_cut_short(tmp_path):
     assert fallback_run(tmp_path, "Doing analysis at TEMP = 27\n") == 1
+
+
+CLEAN = "Note: Simulation executed from .control section\n"
+
+
+def test_the_post_script_fails_a_net_the_cell_lacks(tmp_path):
+    assert fallback_run(tmp_path, CLEAN, deck=DECK + ".nodeset v(xdut.gh)=0.6\n") == 1
+
+
+def test_the_post_script_takes_the_pieces_of_an_extracted_net(tmp_path):
+    pieces = CELLS.replace("VSS VC1 VC2", "VSS VC1__1 VC2__3")
+    assert fallback_run(tmp_path, CLEAN, cells=pieces) == 0
+    assert fallback_run(tmp_path, CLEAN, cells=pieces.replace("VC2__3", "VC22")) == 1
+
+
+@pytest.mark.parametrize("cells", ["", CELLS.replace(".ends\n", ""), CELLS.replace("psr_enhancer", "other")])
+def test_the_post_script_fails_without_the_cell(tmp_path, cells):
+    assert fallback_run(tmp_path, CLEAN, cells=cells) == 1
+
+
+def test_the_dc_bench_probes_only_nets_of_the_top_cell(block, tmp_path):
+    deck = netlist(ROOT / "xschem" / "psr_enhancer_tb_dc.sch", tmp_path, "--bench").read_text()
+    assert op_fallback.missing_nets(deck, block.read_text()) == []

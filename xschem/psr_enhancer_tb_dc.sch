@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dc: operating point, ties on VC2 and GH released a decade at a time} -260 -300 0 0 0.3 0.3 {}
+T {dc: operating point, ties on VC2 and GH released half a decade at a time} -260 -300 0 0 0.3 0.3 {}
 C {psr_enhancer.sym} 200 0 0 0 {name=xdut}
 C {lab_pin.sym} 200 -60 0 0 {name=p1 lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=p2 lab=vout}
@@ -35,7 +35,7 @@ Bhold xdut.dx xdut.gh I=(v(xdut.dx)-v(xdut.gh))*pow(10,-v(tie))
 .nodeset v(xdut.g)=\{vdd-0.75\} v(xdut.vbn)=0.25 v(xdut.vc1)=\{vdd-0.65\} v(xdut.vc2)=\{vdd-0.65\}
 + v(vout)=\{vdd-0.1\} v(xdut.d7)=0.3 v(xdut.g8)=\{vdd-0.5\} v(xdut.gx)=\{vdd-0.1\}
 + v(xdut.dx)=0.65 v(xdut.gh)=0.65
-.option itl1=5000 gminsteps=500
+.option itl1=5000
 
 .control
 set num_threads=1
@@ -55,8 +55,9 @@ let hold_offset_mv = hold[last]
 let vc2_release_mv = abs(offset[last] - offset[last - 2])
 print vout_v dropout_mv iq_ua ibias_ua filter_offset_mv hold_offset_mv vc2_release_mv
 
-* the same a decade lower: VC1 minus VC2 and DX minus GH must not move
-option abstol=1e-19 gmin=1e-19
+* the same with abstol, gmin and reltol a decade lower: VC1 minus VC2 and DX minus GH must
+* not move; the kit's PSP models ignore gmin outside gmin stepping, so reltol is what can move them
+option abstol=1e-19 gmin=1e-19 reltol=1e-4
 dc Vtie 0 18 0.5
 let final = length(v(vout)) - 1
 let vc2_shift_mv = abs((v(xdut.vc1)[final] - v(xdut.vc2)[final]) * 1000 - dc1.filter_offset_mv)
