@@ -497,7 +497,7 @@ These were found by trying the landed code (c70db10) as a new user would, and by
 Findings from the schematic's operating point (step 6)
 ------------------------------------------------------
 
-These were found by running the dc bench of the drawn block (xschem/psr_enhancer_tb_dc.sch) under ``signoff run signoff/psr_enhancer.toml`` and on copies of its decks, and by ``make sizing-check`` on scratch copies of the device table. The figures of the signoff run are in README.md, section "Benches of the enhancer".
+Rows B1 to B5 were found by running the dc bench of the drawn block (xschem/psr_enhancer_tb_dc.sch) under ``signoff run signoff/psr_enhancer.toml`` and on copies of its decks, and by ``make sizing-check`` on scratch copies of the device table. Rows B6 to B13 come from the design review of step 6: a review given only the specification, the plan and the change, which ran the dc bench at all nine corners with ``signoff sim`` and edited copies of its decks. The figures of the signoff run are in README.md, section "Benches of the enhancer".
 
 .. list-table::
    :header-rows: 1
@@ -509,22 +509,22 @@ These were found by running the dc bench of the drawn block (xschem/psr_enhancer
      - Fix
      - Covered by
    * - B1
-     - At ss_cold and fs_cold the dc bench finds no operating point. With the bench's corner-independent nodesets the first point of the tie sweep fails gmin and source stepping; with the sizing code's own voltages of ss_cold as nodesets it converges while the ties on VC2 and GH carry 10^-11.5 S and more, and fails from about 10^-12 S on, at every abstol and gmin from 1e-12 to 1e-18 and with steps of 0.05 decade. Just before, DX minus GH grows from 0.09 to 0.58 mV over half a decade. The transient op that ngspice falls back to leaves GH 178 mV (ss_cold) and 74 mV (fs_cold) below DX and the pulse generator's input at 0.53 V, so its figures are no operating point. The sizing code's core never met this, because it ties VC2 by an inductor and GH by 1e10 ohm.
+     - At ss_cold and fs_cold the dc bench finds no operating point. With ``gminsteps=500`` (row B6) and the bench's corner-independent nodesets the first point of the tie sweep failed; with the sizing code's own voltages of ss_cold as nodesets, or without that option, it converges while the ties on VC2 and GH carry 10^-11.5 S and more, and fails from about 10^-12 S on, at every abstol and gmin from 1e-12 to 1e-18 and with steps of 0.05 decade. Just before, DX minus GH grows from 0.09 to 0.58 mV over half a decade. The transient op that ngspice falls back to leaves GH 178 mV (ss_cold) and 74 mV (fs_cold) below DX and the pulse generator's input at 0.53 V, so its figures are no operating point. The sizing code's core never met this, because it ties VC2 by an inductor and GH by 1e10 ohm.
      - high
      - None yet. The bench fails those runs through its post script, so the dropout, iq and own rows stay open on the schematic. The hold of GH at the cold corners (MD5 against MD6's drain leakage) belongs to the start-up of step 8, which drives MD6; the nodesets of the cold corners belong with it.
      - dc bench, post script benches/op_fallback.py; signoff/pending rows ``spec:*/schematic``
    * - B2
-     - At rest M30's gate is at VDD, and its drain then puts current into VC2 that the filter offset budget does not count (its probe takes M30's gate current only): the bench reads VC2 3.2 to 6.1 mV above VC1 at tt and 11.1 to 17.5 mV above it at sf_cold, against the budget of 5 mV, and the dropout at sf_cold falls by as much. Attempt 1: M30's gate at rest on VC1, its inverter fed from VC1 (scratch decks at tt and sf_cold gave -0.75 and -6.9 mV), but ``--check`` then missed the filter corner (15.91 Hz against 15.85 Hz) and the PSR paths (-32.09 dB against -33 dB) at ff_hot, where M30 at VSG = 0 leaks across the string. Attempt 2: M30 of 0.3 um with its gate at VDD; the switch conduction at sf_cold then reached 5.04 mV against 2.5 mV.
-     - high
-     - None yet; M30 stays at 1.0 / 0.45 um with its gate at VDD at rest, as the sizing code assumes. The filter offset budget must count M30's drain current with its gate at VDD, and the start-up of step 8 must choose M30's rest gate with the filter corner and the PSR paths at ff_hot.
-     - dc bench, figure filter_offset_mv; README.md, section "Benches of the enhancer"
+     - The bench reads VC2 above VC1 at tt (3.2 and 6.1 mV at 0 and 500 uA), ff_cold and sf_cold (11.1 and 17.5 mV), which no device of the block can cause (row B7). The reading was first taken for a drain current of M30 with its gate at VDD at rest, and two changes of M30 were tried on scratch copies of the table: its gate at rest on VC1 (``--check`` then missed the filter corner, 15.91 Hz against 15.85 Hz, and the PSR paths, -32.09 dB against -33 dB, at ff_hot) and M30 of 0.3 um (the switch conduction at sf_cold reached 5.04 mV against 2.5 mV).
+     - low
+     - Neither change was taken, and M30 stays as the sizing code has it. The cause is the solver (row B7).
+     - dc bench, figure filter_offset_mv
    * - B3
-     - Over the last decade of the tie's release VC1 minus VC2 still moves 1.30 mV at ff_cold and 500 uA, and 1.45 and 2.15 mV at sf_cold, past the bench's own bound of 1 mV, while the decade of abstol and gmin moves it by 0 mV. At the default reltol ngspice resolves VC2, on 1e12 to 1e13 ohm, only to about a millivolt; at reltol 1e-5 and 1e-6 Newton found no operating point at tt at all.
+     - Over the last decade of the tie's release VC1 minus VC2 still moves 1.29 mV at ff_cold and 500 uA and 1.45 and 2.15 mV at sf_cold, past the bench's own bound of 1 mV.
      - medium
-     - None yet; the own row vc2_release stays open on the schematic. The decade check of abstol and gmin alone would have passed these runs.
+     - None; this is the noise of row B7, and the own row vc2_release stays open on the schematic.
      - own row vc2_release of signoff/psr_enhancer.toml
    * - B4
-     - The fault undersized_pass_dropout draws M8 with 40 um, half the least width at ss_cold. At the six corners whose runs converged in its planted run the dropout was 80.1 to 121.8 mV, inside the limit of 150 mV, so only ss_cold could show the fault, and there the bench finds no operating point (row B1). spec:dropout also waits for the layout, so signoff reports that the fault can catch nothing yet.
+     - The fault undersized_pass_dropout draws M8 with 40 um, half the least width at ss_cold. In its planted run at bf1bbaf the dropout was 80.1 to 121.8 mV at the six corners whose runs converged, inside the limit of 150 mV, so only ss_cold could show the fault, and there the bench finds no operating point (row B1). At dc8cd99, with reltol lowered in the repeated sweep, only ff_hot and sf_hot completed (101.4 and 103.6 mV). spec:dropout also waits for the layout, so signoff reports that the fault can catch nothing yet.
      - medium
      - None yet; the fault stands in signoff/pending until the dropout row passes at ss_cold on the clean design.
      - [[fault]] undersized_pass_dropout of signoff/psr_enhancer.toml
@@ -533,3 +533,43 @@ These were found by running the dc bench of the drawn block (xschem/psr_enhancer
      - medium
      - M21 and M22 are lv NMOS with their gates on VBN, so each discharges its capacitor once the bias runs and carries no current at rest.
      - runs/sizing.md, device table (commit 43a1bf7); dc bench, figure iq_ua
+   * - B6
+     - The bench's ``.option gminsteps=500`` selects spice3 gmin stepping, which starts at gmin times 10^500 and fails at once; the logs showed "spice3 gmin stepping failed" before every fallback. With ngspice's default dynamic gmin stepping the first point of the sweep converges at ss_cold (PULSE 8 nV, Iq 8.80 uA, dropout 87.5 mV at 500 uA).
+     - high
+     - The bench no longer sets gminsteps. The release of the ties still fails at ss_cold and fs_cold (row B1).
+     - dc bench; signoff/pending rows ``spec:*/schematic``
+   * - B7
+     - filter_offset_mv and hold_offset_mv are the solver's noise, not the block's offsets. Nothing can push current into VC2 (the gate currents of M7 and MD1 are 0 in the hv model, M29's junction sinks to VSS, M30 conducts towards VC1), yet the bench reads VC2 above VC1 at tt, ff_cold and sf_cold. At tt the offset jumps by up to 3.4 mV between half-decade points once the ties are below about 1e-12 S; reltol 1e-4 moves the final value from -6.08 to -4.09 mV and the KLU solver gives -4.21 mV. A deck with VC2's devices and their neighbours held at the operating point gives +0.56 mV at tt, +0.27 mV at sf_cold and about +0.03 mV at ff_hot, and the whole block with a 0 V ammeter in each terminal on VC2 gives +0.5 mV at tt; the bench agrees only at ff_hot. For GH the same deck gives +0.13 mV at tt against -0.85 mV from the bench. One attempt here: VC2 held from VC1 through a swept source and the offset taken where that source carries no current read -5.28 mV at tt, no better, because the source's current is solved through the same row.
+     - high
+     - None yet. The decade check now lowers reltol as well (row B8), so vc2_decade fails where the figure is noise. A method that keeps the row of VC2 well conditioned, or the leakage budget of the sizing code (M29's junction 0.047 fA at ss_cold, 0.29 fA at tt, 2.5 fA at ff_hot), must give the offset.
+     - own rows vc2_decade and vc2_release; signoff/pending
+   * - B8
+     - vc2_decade and gh_decade could not fail: the sweeps with abstol and gmin at 1e-18, 1e-19 and 1e-12 were bitwise identical at tt, and both shifts read 0 at every corner that ran, because the kit's PSP models do not take gmin outside gmin stepping and abstol did not decide the answer.
+     - high
+     - The repeated sweep lowers reltol from 1e-3 to 1e-4 as well as abstol and gmin. In a ``signoff sim`` at 500 uA it then read 1.99 mV at tt and 1.21 mV at ff_cold, and the run at sf_cold fell back to a transient op in that sweep.
+     - own rows vc2_decade and gh_decade of signoff/psr_enhancer.toml
+   * - B9
+     - On an extracted netlist a net name that the cell does not have becomes a new floating node without a word: with xdut.gh renamed to xdut.gh_missing the run printed hold_offset_mv = 1e-13 and gh_shift_mv = 0, and both rows passed.
+     - medium
+     - The post script fails a run whose deck probes a net of xdut that the cell's netlist lacks, taking the pieces NET__* of an extracted net as the net (R22).
+     - tests/test_schematic.py, test_the_post_script_fails_a_net_the_cell_lacks, test_the_post_script_takes_the_pieces_of_an_extracted_net and test_the_dc_bench_probes_only_nets_of_the_top_cell
+   * - B10
+     - The deck still carries the schematic's 12 group subcircuits; signoff strips only psr_enhancer, and ngspice logs "redefinition ... ignored" 12 times.
+     - low
+     - None: cells.spice comes first and holds the same groups, and an extracted netlist is flat.
+     - none
+   * - B11
+     - The bench's copy of M17 and M18 has literal sizes, and in mismatch samples it draws its own mismatch, so ibias_ua there is not the core's current.
+     - low
+     - A test holds the copy's sizes to the device table. No row judges ibias_ua in the samples.
+     - tests/test_schematic.py, test_the_bench_reads_the_bias_with_copies_of_m17_and_m18
+   * - B12
+     - M20 takes 4.6 nA from G at ff_hot when off (0.47 nA at sf_hot, 0.09 nA at tt), about 1.3 % of the bias current; the filter start-up draws 4.8 nA from VDD at ff_hot.
+     - low
+     - None; bias_floor holds with 0.346 uA against 0.25 uA at ff_hot. Step 8 sizes the start-up circuits.
+     - own row bias_floor
+   * - B13
+     - Nothing checks that the sweep reached Vtie = 18; an aborted sweep is caught only through the fallback note or an ngspice error.
+     - low
+     - None yet.
+     - none

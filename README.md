@@ -40,11 +40,11 @@ make test
 
 This runs the pytest suite, then everything that `make` does, then prints signoff/pending. CI runs
 `bash .ci/run`, which installs what is missing (Debian packages with apt-get, Python packages into
-build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit bf1bbaf,
+build/venv) and then calls `make test`. A whole CI run (`bash .ci/run` on a clean clone of commit dc8cd99,
 with an empty HOME, on a machine of 8 cores whose Debian packages were all installed already,
-pip fetching the Python packages into a new build/venv) took 719 s, of which the pytest suite took
-324 s (672 passed, 2 expected failures) and the enhancer's signoff run, with its planted fault,
-about 6 min.
+pip fetching the Python packages into a new build/venv) took 848 s, of which the pytest suite took
+295 s (678 passed, 2 expected failures) and the enhancer's signoff run, with its planted fault,
+about 9 min.
 
 Known misses: cases that fail, are marked xfail and do not fail CI.
 
@@ -250,10 +250,14 @@ on the labelled nets (VC2 from the same guess as VC1, GH from that of DX), ties 
 to DX through B-sources of 10^-Vtie siemens and sweeps Vtie from 0 to 18 in half decades, each
 point starting from the last, with abstol and gmin at 1e-18. The figures are those of the last
 point, where the ties carry 1e-18 S. vc2_release_mv is how far VC1 minus VC2 moved over the last
-decade of the sweep. The sweep is then repeated with abstol and gmin at 1e-19, and vc2_shift_mv
-and gh_shift_mv are how far VC1 minus VC2 and DX minus GH moved (design review R18 and L9). The
-post script fails every run whose ngspice log says that a transient op started, and every run
-whose log does not reach the end of its .control section.
+decade of the sweep. The sweep is then repeated with abstol and gmin at 1e-19 and reltol at 1e-4,
+and vc2_shift_mv and gh_shift_mv are how far VC1 minus VC2 and DX minus GH moved (design review
+R18 and L9). reltol is lowered too because the kit's PSP models do not take gmin outside gmin
+stepping, so abstol and gmin alone left both figures at exactly 0 (row B8). The post script fails
+every run whose ngspice log says that a transient op started or does not reach the end of its
+.control section, and every run whose deck probes a net of the block that the block's netlist
+does not have (an extracted net's pieces NET__* count as the net), since such a net would be a
+new floating node on which the rows pass (row B9).
 
 ibias_ua is read from a voltage that the layout labels: a copy of M18 over M17 in the testbench,
 its gates on VBN and its drain held at VBN, carries the bias current. At tt with no load it reads
@@ -266,28 +270,34 @@ The project's own rows in signoff/psr_enhancer.toml are: bias_floor (ibias_ua at
 the sizing code's floor, far above the zero-current state), vc2_decade and gh_decade (at most
 1 mV) and vc2_release (at most 1 mV), each at 0 and 500 uA at every corner.
 
-The `signoff run signoff/psr_enhancer.toml` of the CI run at commit bf1bbaf (6 min on 8 cores,
-fault included) gave, on the schematic, at the corners whose operating point was found:
+The `signoff run signoff/psr_enhancer.toml` of the CI run at commit dc8cd99 (about 9 min on 8 cores,
+the planted fault included) gave, on the schematic, at the corners whose runs completed:
 
-| Corner | dropout at 500 uA, mV | Iq at 0 / 500 uA, uA | ibias, uA | VC1 minus VC2 at 0 / 500 uA, mV | vc2_release at 500 uA, mV |
+| Corner | dropout at 500 uA, mV | Iq at 0 / 500 uA, uA | ibias, uA | VC1 minus VC2 at 0 / 500 uA, mV | vc2_shift at 0 / 500 uA, mV |
 |---|---|---|---|---|---|
-| tt | 86.4 | 6.36 / 6.37 | 0.523 | -3.16 / -6.08 | 0.87 |
-| ss_hot | 104.9 | 4.48 / 4.49 | 0.366 | 0.81 / -0.27 | 0.36 |
-| ff_cold | 79.5 | 8.14 / 8.15 | 0.669 | -3.21 / -2.42 | 1.29 |
-| ff_hot | 99.3 | 4.44 / 4.47 | 0.346 | 0.02 / 0.03 | 0.02 |
-| sf_cold | 65.7 | 8.26 / 8.28 | 0.684 | -11.07 / -17.50 | 2.15 |
-| sf_hot | 101.6 | 4.20 / 4.22 | 0.340 | 0.04 / 0.04 | 0.01 |
-| fs_hot | 103.7 | 4.47 / 4.47 | 0.361 | 0.35 / 0.36 | 0.47 |
+| tt | 86.4 | 6.36 / 6.37 | 0.523 | -3.16 / -6.08 | 0.30 / 1.99 |
+| ss_hot | 104.9 | 4.48 / 4.49 | 0.366 | 0.81 / -0.27 | 0.66 / 0.42 |
+| ff_cold | 79.5 | 8.14 / 8.15 | 0.669 | -3.21 / -2.42 | 0.04 / 1.21 |
+| ff_hot | 99.3 | 4.44 / 4.47 | 0.346 | 0.02 / 0.03 | 0.02 / 0.01 |
+| sf_hot | 101.6 | 4.20 / 4.22 | 0.340 | 0.04 / 0.04 | 0.01 / 0.02 |
+| fs_hot | 103.7 | 4.47 / 4.47 | 0.361 | 0.35 / 0.36 | 0.11 / 0.26 |
 
-At ss_cold and fs_cold the dc bench finds no operating point, and those runs fail (design review
-B1). With corner-independent nodesets the first point of the sweep already fails there; with the
-sizing code's own voltages of that corner as nodesets it converges until the ties fall past about
-1e-12 S, where the solution with GH near DX ends and ngspice falls back to a transient op, at
-every abstol and gmin from 1e-12 to 1e-18. The dropout, iq and own rows therefore stay open on
-the schematic. The negative offsets at tt, ff_cold and sf_cold are VC2 above VC1: M30's drain
-takes current from its gate at VDD at rest, which the filter offset budget's gate-current probe
-does not see (design review B2). The 30 mismatch samples at tt hold the dropout between 79.4 and
-97.2 mV (sigma 4.02 mV, which measures the stretch row dropout_sigma on the schematic).
+At ss_cold and fs_cold the dc bench finds no operating point, and at sf_cold the repeated sweep at
+reltol 1e-4 falls back to a transient op, so those runs fail. The dropout, iq and own rows therefore
+stay open on the schematic (design review B1 and B8). With corner-independent
+nodesets the first point of the sweep converges there, and with the sizing code's own voltages of
+ss_cold as well; either way the ties can be released only to about 1e-12 S, where the solution
+with GH near DX ends and ngspice falls back to a transient op, at every abstol and gmin from 1e-12
+to 1e-18.
+
+The column VC1 minus VC2 is not the block's filter offset. Below about 1e-12 S of tie, ngspice at
+these tolerances resolves VC2 only to millivolts, and the negative values (VC2 above VC1) are
+states that no device of the block can hold up. A deck of the design review that held VC2's
+devices and their neighbours at the operating point gave +0.56 mV at tt, +0.27 mV at sf_cold and
+about +0.03 mV at ff_hot (design review B7). vc2_shift shows that noise once reltol is lowered, so
+the own row vc2_decade fails where it is large. The dropout carries the same error, millivolt for
+millivolt, because VOUT follows VC2. The 30 mismatch samples at tt hold the dropout between 79.4
+and 97.2 mV (sigma 4.02 mV, which measures the stretch row dropout_sigma on the schematic).
 
 The sizing bench gives 94.00 mV at tt and 50 uA, against 88.35 mV from the dc bench, 6.4 % apart
 (the goal dropout_hand_vs_op allows 20 %; it is judged on the extracted figures once the layout
@@ -295,10 +305,12 @@ exists).
 
 The fault undersized_pass_dropout (tests/faults/undersized_pass_dropout.patch) draws M8 with the
 8 fingers that the device table names (40 um). Its planted run in that signoff run failed only the
-rows of dropout: spec dropout (no layout) and dropout/schematic, where 3 of 9 runs gave no value
-(ss_cold, fs_cold and sf_cold fell back to a transient op); at the six other corners the dropout
-was 80.1 to 121.8 mV, inside the limit. The fault can catch nothing until the dropout row passes
-on the clean design, so it stands in signoff/pending (design review B4).
+rows of dropout, which is all it runs: spec dropout (no layout) and dropout/schematic, where 7 of 9
+runs gave no value because one of their two sweeps fell back to a transient op. The dropout that
+those voided runs printed was 80.1 to 124.1 mV at every corner but ss_cold, where it read 186.5 mV
+(no more than a hint, from a run that fell back), and the two runs that completed (ff_hot and
+sf_hot) gave 101.4 and 103.6 mV, inside the limit. The fault can catch nothing until the dropout row passes on the clean design, so
+it stands in signoff/pending (design review B4).
 
 ## Sizing of the enhancer
 
