@@ -497,7 +497,7 @@ These were found by trying the landed code (c70db10) as a new user would, and by
 Findings from the schematic's operating point (step 6)
 ------------------------------------------------------
 
-Rows B1 to B5 were found by running the dc bench of the drawn block (xschem/psr_enhancer_tb_dc.sch) under ``signoff run signoff/psr_enhancer.toml`` and on copies of its decks, and by ``make sizing-check`` on scratch copies of the device table. Rows B6 to B13 come from the design review of step 6: a review given only the specification, the plan and the change, which ran the dc bench at all nine corners with ``signoff sim`` and edited copies of its decks. The figures of the signoff run are in README.md, section "Benches of the enhancer".
+Rows B1 to B5 were found by running the dc bench of the drawn block (xschem/psr_enhancer_tb_dc.sch) under ``signoff run signoff/psr_enhancer.toml`` and on copies of its decks, and by ``make sizing-check`` on scratch copies of the device table. Rows B6 to B13 come from the design review of step 6: a review given only the specification, the plan and the change, which ran the dc bench at all nine corners with ``signoff sim`` and edited copies of its decks. Row B14 comes from transients of the schematic netlist with the temperature, the supply ramp or the time of the load step moved. The figures of the signoff run are in README.md, section "Benches of the enhancer".
 
 .. list-table::
    :header-rows: 1
@@ -573,3 +573,8 @@ Rows B1 to B5 were found by running the dc bench of the drawn block (xschem/psr_
      - low
      - None yet.
      - none
+   * - B14
+     - Moving the temperature while powered misses dropout (warming from -20 C) and psr_1k (cooling to -20 C), a slower or RC-shaped supply ramp misses startup, and a step soon after power-up misses undershoot at tt.
+     - high
+     - None yet.
+     - signoff/pending

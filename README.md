@@ -9,10 +9,11 @@ The library now holds the finger row, the ratioed current mirror and the guard r
 plan), drawn clean over the sizes of a sweep of W and L, and the enhancer's sizing code with its
 device table, its switch conduction budget and its simulated mirror currents (steps 2 and 3), the
 core as drawn with its bias core and its PSR at 1 kHz by path (step 4), and its loop: the
-compensation, a bleeder and a load-step path, with the phase margin and the load step held at
-every corner (step 5). The enhancer is drawn as an xschem schematic with its dc and sizing
-benches and judged by `signoff` on the schematic (step 6); its layout and its other benches are
-not built yet. signoff/pending lists every part of the specification that is still open.
+compensation, a bleeder and a load-step path, with the phase margin held at every corner and
+the load step still missing the undershoot row (step 5). The enhancer is drawn as an xschem
+schematic with its dc and sizing benches and judged by `signoff` on the schematic (step 6); its
+layout and its other benches are not built yet. signoff/pending lists every part of the
+specification that is still open.
 
 ## Set-up and main job
 
@@ -235,6 +236,13 @@ NMOS on VBN, discharges it once the bias runs; the inverters drive M29 and MD6 w
 with its complement. At the operating point both inputs sit at 0 V, PULSE is low and M30's gate
 is at VDD.
 
+The block comes up to its operating point only on a linear supply ramp from 0 V to 1.2 V in about
+10 us. A slower linear ramp fails, from 20 us at ff_cold and ff_hot, from 50 us at tt and fs_cold
+and from 200 us at every corner, and so does a 10 us ramp of RC shape at ff_cold, ff_hot and
+fs_cold. The filter start-up pulse comes from C2 and the slope of the supply, so on such a ramp it
+ends before VDD reaches 1.2 V or does not fire, and VOUT stays far below its operating point until
+VC2 has charged through the pseudo-resistor.
+
 ## Benches of the enhancer
 
 The benches are xschem testbench schematics (xschem/psr_enhancer_tb_*.sch) that instantiate the
@@ -281,6 +289,11 @@ the planted fault included) gave, on the schematic, at the corners whose runs co
 | ff_hot | 99.3 | 4.44 / 4.47 | 0.346 | 0.02 / 0.03 | 0.02 / 0.01 |
 | sf_hot | 101.6 | 4.20 / 4.22 | 0.340 | 0.04 / 0.04 | 0.01 / 0.02 |
 | fs_hot | 103.7 | 4.47 / 4.47 | 0.361 | 0.35 / 0.36 | 0.11 / 0.26 |
+
+These figures hold for a die at the temperature at which the block was powered up. When the
+temperature moves while the block is powered, VC2 follows VC1 only at the filter corner, so the
+dropout row is missed after warming from -20 C and the psr_1k row after cooling to -20 C, at every
+process, until VC2 has caught up.
 
 At ss_cold and fs_cold the dc bench finds no operating point, and at sf_cold the repeated sweep at
 reltol 1e-4 falls back to a transient op, so those runs fail. The dropout, iq and own rows therefore
@@ -364,8 +377,9 @@ A budget that analysis and three recorded attempts show out of reach goes into
 src/andrailkit/sizing/listed_misses.toml with its best figure, its attempts and the row of the
 specification it keeps open. `make sizing-check` prints the listed misses and fails on a miss
 that is not listed, on a listed budget that is now met and on a listed name that matches no
-budget. It holds one entry: the undershoot, 65.0 mV at ss_hot and 53.9 mV at fs_hot, which also
-keeps the specification's undershoot row open at ss_hot.
+budget. It holds one entry: the undershoot, 65.0 mV at ss_hot and 53.9 mV at fs_hot. The
+specification's undershoot row is open at ss_hot, and at tt for a step soon after
+power-up, while GH still sits below DX.
 
 The loop is compensated by RM (rppd, about 7 kOhm) and CM (3.2 pF) from D7 to VOUT and by CC
 (2.5 pF) from VOUT into the source of M12. A bleeder of 3.5 units of the M17 over M18 reference on
@@ -380,8 +394,10 @@ faster than the sink of M7 can slew D7, with no static current beyond a replica 
 GX rests one VSG of MD4 above DX. It must sit high enough at ff_hot that MF1 does not leak into
 the pull-down, and low enough at ss_hot that GX reaches MF1's threshold early in the step, and
 no size of MD4 gives both; runs/loop_study.md holds the attempts. The detector's slow path sets
-GH only at rest: in the core GH is tied to DX by 1e10 ohm for the operating point, as the
-precharge through MD6 leaves it, and the pulse that drives MD6 belongs to the start-up of step 8.
+GH only at rest: in the core GH is tied to DX by 1e10 ohm for the operating point. After
+power-up, the precharge through MD6 during the filter start-up pulse leaves GH below DX, and MD5
+then moves it only by leakage, so the load-step path is weaker at first than the sizing code's
+step shows.
 
 The filter start-up closes the pseudo-resistor string with one precharge pair from VC1 to VC2:
 M29 (sg13_hv_nmos, gate at VDD while on) and M30 (sg13_hv_pmos in the string's n-well on VC1,
